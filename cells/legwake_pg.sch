@@ -176,17 +176,18 @@ C {devices/lab_pin.sym} 2020 -250 0 1 {name=l105 sig_type=std_logic lab=good}
 C {devices/lab_pin.sym} 1980 -280 0 0 {name=l106 sig_type=std_logic lab=oa2}
 C {devices/lab_pin.sym} 2020 -310 0 1 {name=l107 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 2020 -280 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -120 0 0 {name=ML4 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -120 0 0 {name=ML4 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l109 sig_type=std_logic lab=good}
 C {devices/lab_pin.sym} 1980 -120 0 0 {name=l110 sig_type=std_logic lab=oa2}
 C {devices/lab_pin.sym} 2020 -90 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 40 0 0 {name=ML5 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L 0.6 um: HV NMOS gates rated for the full rail} 2060 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 40 0 0 {name=ML5 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 10 0 1 {name=l113 sig_type=std_logic lab=good}
 C {devices/lab_pin.sym} 1980 40 0 0 {name=l114 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 40 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=ML6 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=ML6 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l117 sig_type=std_logic lab=good}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l118 sig_type=std_logic lab=en_hv_b}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l119 sig_type=std_logic lab=VSS}
@@ -196,7 +197,7 @@ C {devices/lab_pin.sym} 2020 390 0 1 {name=l121 sig_type=std_logic lab=good_b}
 C {devices/lab_pin.sym} 1980 360 0 0 {name=l122 sig_type=std_logic lab=good}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 360 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 520 0 0 {name=ML8 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 520 0 0 {name=ML8 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 490 0 1 {name=l125 sig_type=std_logic lab=good_b}
 C {devices/lab_pin.sym} 1980 520 0 0 {name=l126 sig_type=std_logic lab=good}
 C {devices/lab_pin.sym} 2020 550 0 1 {name=l127 sig_type=std_logic lab=VSS}
@@ -207,7 +208,7 @@ C {devices/lab_pin.sym} 2380 -600 0 0 {name=l130 sig_type=std_logic lab=good_b}
 C {devices/lab_pin.sym} 2420 -630 0 1 {name=l131 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 2420 -600 0 1 {name=l132 sig_type=std_logic lab=VDDL}
 T {output inverter on VDDL} 2460 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -440 0 0 {name=ML10 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -440 0 0 {name=ML10 w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -470 0 1 {name=l133 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 2380 -440 0 0 {name=l134 sig_type=std_logic lab=good_b}
 C {devices/lab_pin.sym} 2420 -410 0 1 {name=l135 sig_type=std_logic lab=VSS}

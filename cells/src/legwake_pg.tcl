@@ -50,10 +50,10 @@ group {good when both comparators agree}
 device ML1    pmos  {n1 en_hv_b VDD VDD} {w=2u l=0.5u ng=1} {three-input NOR}
 device ML2    pmos  {n2 ob2 n1 VDD} {w=2u l=0.5u ng=1}
 device ML3    pmos  {good oa2 n2 VDD} {w=2u l=0.5u ng=1}
-device ML4    nmos  {good oa2 VSS VSS} {w=1u l=0.5u ng=1}
-device ML5    nmos  {good ob2 VSS VSS} {w=1u l=0.5u ng=1}
-device ML6    nmos  {good en_hv_b VSS VSS} {w=1u l=0.5u ng=1}
+device ML4    nmos  {good oa2 VSS VSS} {w=1u l=0.6u ng=1} {L 0.6 um: HV NMOS gates rated for the full rail}
+device ML5    nmos  {good ob2 VSS VSS} {w=1u l=0.6u ng=1}
+device ML6    nmos  {good en_hv_b VSS VSS} {w=1u l=0.6u ng=1}
 device ML7    pmos  {good_b good VDD VDD} {w=2u l=0.5u ng=1}
-device ML8    nmos  {good_b good VSS VSS} {w=1u l=0.5u ng=1}
+device ML8    nmos  {good_b good VSS VSS} {w=1u l=0.6u ng=1}
 device ML9    pmos  {PG good_b VDDL VDDL} {w=4u l=0.5u ng=1} {output inverter on VDDL}
-device ML10   nmos  {PG good_b VSS VSS} {w=2u l=0.5u ng=1}
+device ML10   nmos  {PG good_b VSS VSS} {w=2u l=0.6u ng=1}
