@@ -37,8 +37,8 @@ meas tran tap_at_up find v(x1.tap_hi) at=pg_up
 meas tran pg_max_early max v(pg) from=100.2u to=200u
 let vss_gate_ok = (vss_at_up gt tap_at_up - 0.005) * (pg_max_early lt 0.2*half)
 
-meas tran pg_fall_v find v(sense) when v(pg)=half fall=1 from=240u to=490u
-meas tran pg_rise_v find v(sense) when v(pg)=half rise=1 from=490u to=740u
+meas tran fall_sense find v(sense) when v(pg)=half fall=1 from=240u to=490u
+meas tran rise_sense find v(sense) when v(pg)=half rise=1 from=490u to=740u
 meas tran t_fall when v(pg)=half fall=1 from=800u to=840u
 meas tran t_rise when v(pg)=half rise=1 from=880u to=920u
 let pg_fall_delay_us = (t_fall - 800u)*1e6
@@ -60,8 +60,8 @@ meas tran isd_log avg i(vlog) from=1000u to=1040u
 let isd_ua = -(isd_vdd + isd_ref + isd_log)*1e6
 meas tran pg_sd max v(pg) from=941u to=1040u
 
-echo "pg_rise_v = $&pg_rise_v"
-echo "pg_fall_v = $&pg_fall_v"
+echo "pg_rise_v = $&rise_sense"
+echo "pg_fall_v = $&fall_sense"
 echo "pg_delay_us = $&pg_delay_us"
 echo "pg_rise_delay_us = $&pg_rise_delay_us"
 echo "pg_fall_delay_us = $&pg_fall_delay_us"

@@ -1,0 +1,33 @@
+# Legwake build and checks; every recipe is a Tcl script
+TCLSH ?= tclsh
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all schematic netlist characterise tests signoff test clean
+
+all: netlist
+
+schematic:
+	$(TCLSH) scripts/schematic.tcl legwake_bias
+	$(TCLSH) scripts/schematic.tcl legwake_switch
+	$(TCLSH) scripts/schematic.tcl legwake_ea
+	$(TCLSH) scripts/schematic.tcl legwake_buffer
+	$(TCLSH) scripts/schematic.tcl legwake_pass
+	$(TCLSH) scripts/schematic.tcl legwake_pg
+
+netlist:
+	$(TCLSH) scripts/netlist.tcl
+
+characterise:
+	$(TCLSH) scripts/characterise.tcl
+
+tests:
+	$(TCLSH) tests/run.tcl
+
+signoff: netlist
+	$(TCLSH) scripts/signoff.tcl $(CONFIGS)
+
+test: netlist tests
+	$(TCLSH) scripts/signoff.tcl $(CONFIGS)
+
+clean:
+	$(TCLSH) scripts/clean.tcl

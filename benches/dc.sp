@@ -1,0 +1,39 @@
+Legwake output level over load, dc bench
+
+.include $ROOT/top/legwake.spice
+
+* supplies and reference through its 1 kohm source
+vdd vdd 0 {vdd}
+vlog vddl 0 {vlogic}
+vref vref_src 0 1.2
+rref vref_src vref 1k
+ven en 0 {vlogic}
+
+* SENSE tied to VOUT at the capacitor
+x1 vdd 0 vddl vref en vout vout pg legwake
+cpg pg 0 1p
+* electronic load: the set current above 0.5 V, falling to zero at 0 V, so that a lost
+* operating point can't drive VOUT far negative
+vset set 0 0
+bload vout 0 i=v(set)*min(1, max(v(vout), 0)/0.5)
+
+* the bias loop has a zero-current state; start the operating point in the running one
+.nodeset v(x1.xbias.nbias)=0.9 v(x1.vref_ss)=1.2 v(vout)=1.2
+
+.control
+set num_threads=1
+save v(vout) v(vref) v(x1.ea_out) v(x1.xea.diode) v(x1.gate)
+dc vset 0 20m 0.5m
+meas dc vout_min_v min v(vout)
+meas dc vout_max_v max v(vout)
+let headroom = (v(x1.ea_out) - v(x1.xea.diode))*1e3
+let offset = (v(vout) - v(vref))*1e3
+meas dc ea_diode_0ma_mv find headroom at=0
+meas dc ea_diode_10ma_mv find headroom at=10m
+meas dc ea_diode_20ma_mv find headroom at=20m
+meas dc vout_vref_0ma_mv find offset at=0
+meas dc vout_vref_10ma_mv find offset at=10m
+meas dc vout_vref_20ma_mv find offset at=20m
+meas dc gate_20ma_v find v(x1.gate) at=20m
+.endc
+.end

@@ -1,0 +1,60 @@
+Legwake wake-up from shutdown at 1 mA, transient bench
+
+.include $ROOT/top/legwake.spice
+
+* supplies and reference through its 1 kohm source
+vdd vdd 0 {vdd}
+vlog vddl 0 {vlogic}
+vref vref_src 0 1.2
+rref vref_src vref 1k
+
+* EN driver at the VDDL level, command edge at 10 us
+* The edge takes 20 ns because with 10 ns the fast_hot run stops on a too-small timestep at its
+* end, as the enable level shifter flips.
+ven_cmd en_cmd 0 pwl(0 0 10u 0 10.02u 1)
+ben en_drv 0 v=v(vddl)*v(en_cmd)
+rdrv en_drv en 100
+cenpad en 0 1p
+
+* SENSE tied to VOUT at the capacitor
+x1 vdd 0 vddl vref en vout vout pg legwake
+cout vout cesr 1u
+resr cesr 0 {esr}
+cpg pg 0 1p
+
+* 1 mA at 1.2 V
+rload vout 0 1.2k
+
+* The pass device leaks into the output in shutdown, so hold VOUT at 0 V for the operating point.
+.ic v(vout)=0
+
+.control
+set num_threads=1
+save v(vout) v(pg) v(vddl) v(x1.xbias.degen) i(vdd)
+tran 20n 400u 0 0.2u
+
+wrdata wake.dat v(vout)
+
+* times from the command edge
+let since_en_us = (time - 10u)*1e6
+
+* bias up: reference current (the drop across its degeneration resistor) at 90% of final
+meas tran degen_final_v avg v(x1.xbias.degen) from=350u to=400u
+let degen_up = 0.9*degen_final_v
+meas tran bias_up_us find since_en_us when v(x1.xbias.degen)=$&degen_up rise=1
+
+* power good, as a fraction of VDDL
+let pg_fraction = v(pg)/v(vddl)
+meas tran pg_up_us find since_en_us when pg_fraction=0.5 rise=1
+meas tran vout_good_us find since_en_us when v(vout)=1.104 rise=1
+let pg_delay = pg_up_us - vout_good_us
+echo "pg_delay_us = $&pg_delay"
+meas tran pg_before_en_v max v(pg) from=0 to=10u
+let pg_held = 10u + pg_up_us*1e-6 + 1u
+meas tran pg_after_up_min_v min v(pg) from=$&pg_held to=400u
+
+* inrush from VDD while VOUT catches up with the soft start
+let supply_ma = -i(vdd)*1e3
+meas tran inrush_ma max supply_ma from=10u to=400u
+.endc
+.end

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was read, before any circuit was drawn, by readers who had no part in it. They worked
+concrete cases by hand from the process specification and the kit's model files, and each fault
+below came with its failing case. A second reading of the plan later added R13. The table keeps
+each case with the fix now in the design and the bench or test that covers it. Rows and benches
+are those of ``signoff/legwake.toml``; a case whose part comes in a later release names that
+release and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - Phase margin at slow_cold, 20 mA, 10 mohm. The bias falls to about 0.6 of typical, so
+       the ea_out and gate poles drop, while the amplifier gain and the pass transconductance
+       rise and push the crossing towards 1 MHz. Typical-corner pole targets left 44 to 46
+       degrees there.
+     - Inner poles sized at slow_cold: 12 uA tail, 34 dB amplifier gain at slow_cold and no
+       more, 30 uA follower.
+     - loop bench, row phase_margin at every corner, ESR and load; it also prints the crossing
+       frequency.
+   * - R2
+     - serious
+     - Phase margin at typical, 20 mA, 0.5 ohm. The follower's gate capacitance ties ea_out
+       and gate into one second-order section with a damping near 0.54. Above the ESR zero the
+       loop gain is about 2, and the section's lag leaves about 42 degrees.
+     - The pair is budgeted as one section with a damping of 0.8 or more (12 uA tail, 30 uA
+       follower). Quiescent current rises to about 60 uA, so the 50 uA stretch row is expected
+       to stay missed.
+     - loop bench at 0.5 ohm and 20 mA, row phase_margin; the same bench prints the inner
+       section's peaking (inner_peak_db) from an AC run of amplifier, follower and pass gate.
+   * - R3
+     - serious
+     - Shutdown current at fast_hot. Off-current scaled from the process specification gave
+       about 1 nA/um, so a 2500 um pass device would leak 2.5 uA against the 2 uA row.
+     - The off-current and drive per um were measured from the kit's models first (make
+       characterise, recorded in the design notes). The fast_hot figure is 96 pA/um at
+       L = 0.5 um, so W = 4000 um, L = 0.5 um leaks about 0.38 uA and needs no longer L or
+       series switch.
+     - make characterise; shutdown bench, row shutdown_current at fast_hot; drive bench, row
+       drive_margin at slow, 125 C, 2.7 V.
+   * - R4
+     - serious
+     - Output accuracy at fast_hot with no load. A mirror balanced at typical and 10 mA drifts
+       as the bias rises at 125 C, and the output side enters triode at no load: 20 to 30 mV of
+       systematic offset.
+     - The mirror is narrow and long (0.8 um by 1 um) so that the diode node sits near ea_out
+       over corners and loads. The amplifier stays five transistors.
+     - dc bench at every corner prints ea_out less the diode node and VOUT less VREF at 0, 10
+       and 20 mA; rows output_low and output_high with 30 mismatch samples.
+   * - R5
+     - serious
+     - A drive bench that forces SENSE below VREF drags the tail node down with it, so the floor
+       moves one to one with the forcing voltage and a pass device short of drive still passes.
+     - The floor is found in closed loop: the load is raised past 20 mA until VOUT falls 1%
+       below its 20 mA value, and the gate there is the floor. The floor search is tested code.
+     - drive bench, row drive_margin; floor tests in tests/measure.test. The forced runs at 0.1,
+       0.2 and 0.3 V that would show the old fault were not run.
+   * - R6
+     - serious
+     - A 1 to 5 us EN-low pulse at 20 mA. With the soft-start capacitor discharged, vref_ss
+       restarts from 0 V and VOUT collapses while the pass device waits for the pair to conduct.
+     - In shutdown vref_ss is held at SENSE (MS2 in legwake_ea), so a restart ramps from the
+       output that is still there. The sequencer half of the fix comes with the sequencer in
+       release 0.3.
+     - system bench with 1 us and 5 us EN-low pulses at 20 mA, rows function_typical and
+       function; sequencer bench pending for release 0.3.
+   * - R7
+     - serious
+     - Re-enable after a short off-time with the output still charged. PG sees SENSE above its
+       rising tap and reports good while the loop still holds the pass device off, and the
+       output droops.
+     - vref_ss held at SENSE (R6), and PG rises only once vref_ss has passed the rising tap too
+       (the second comparator in legwake_pg).
+     - system bench, re-enable 200 us after shutdown; pg_block bench prints vss_gate_ok. The
+       wake run with VOUT preset to 1.12 V has not been run.
+   * - R8
+     - serious
+     - At 3.6 V the pull-ups, level shifter and enable switches see 3.6 V from gate to source,
+       and the pass device 3.6 V from gate to drain in shutdown, against the kit's 3.3 V rating
+       for HV gates.
+     - Every HV NMOS whose gate swings the full rail has L of 0.6 um or more. The gate drives
+       themselves are not clamped yet, since the switches, the pass device in shutdown and the
+       follower need the full rail. The stress bench reports every device and the datasheet
+       states the difference.
+     - stress bench (datasheet figures, no row).
+   * - R9
+     - minor
+     - VDDL removed while running leaves the level shifter's latch holding en_hv high on
+       leakage; a VDD ramp with VDDL absent leaves the state to chance.
+     - The level shifter is a pull-down against a long PMOS load gated by VDDL, with a keeper on
+       in shutdown only, and a weak pull-down on EN. Losing VDDL or EN drive falls to shutdown.
+     - system bench removes VDDL while running; switch_block bench ramps VDD with VDDL at 0 V
+       and disconnects the EN driver while running.
+   * - R10
+     - minor
+     - The level shifter at ss, -40 C, VDD 3.6 V, VDDL 1.08 V, a crossing that no locked corner
+       covers.
+     - Sized at that crossing. There it flips in about 20 ns.
+     - switch_block bench at slow_cold with VDD 3.6 V, the project's row switch_crossing.
+   * - R11
+     - minor
+     - The soft-start spread taken from the process specification's sheet limits. The kit's
+       corner files move the RC 1.60 times at slow_cold.
+     - Time constant held near 15 us at typical, from rhigh and cmim with their corner files.
+     - wake bench at slow_cold and both ESR values, rows wake_time and wake_overshoot.
+   * - R12
+     - minor
+     - PG fell at 1.056 V, leaving no room for its own offset below the lowest output less the
+       largest undershoot (1.064 V).
+     - PG falls at 85% (1.02 V) and rises at 92% (1.104 V).
+     - pg_block bench prints both trip points; the 30-sample mismatch run of the trip points is
+       the project's row pg_fall_offset.
+   * - R13
+     - serious
+     - Shutdown current drawn from VREF. With vref_ss held at SENSE, the soft-start resistor
+       would connect VREF to the discharged output, about 1 uA at fast_hot, and the PG divider
+       hangs on VREF too. A figure that reads only the VDD current misses both.
+     - A series switch (MS1 in legwake_ea) and the divider switch (MD1 in legwake_pg) open both
+       paths in shutdown. isd_ua sums the VDD, VREF and VDDL pin currents.
+     - shutdown bench, row shutdown_current at fast_hot; ea_block and pg_block benches print the
+       VREF current in shutdown.

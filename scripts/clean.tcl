@@ -1,0 +1,3 @@
+#!/usr/bin/env tclsh
+# Remove everything the build wrote
+file delete -force build
