@@ -2,7 +2,7 @@
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematic netlist characterise tests signoff test clean
+.PHONY: all schematic netlist characterise tests signoff test plots clean
 
 all: netlist
 
@@ -28,6 +28,9 @@ signoff: netlist
 
 test: netlist tests
 	$(TCLSH) scripts/signoff.tcl $(CONFIGS)
+
+plots:
+	$(TCLSH) scripts/plots.tcl
 
 clean:
 	$(TCLSH) scripts/clean.tcl

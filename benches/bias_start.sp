@@ -11,7 +11,7 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * EN driver at the VDDL level
-ven_cmd en_cmd 0 pwl(0 1 1.2m 1 1.20001m 0 1.6m 0 1.60001m 1)
+ven_cmd en_cmd 0 pwl(0 1 1.2m 1 1.20005m 0 1.6m 0 1.60005m 1)
 ben en_drv 0 v=v(vddl)*v(en_cmd)
 rdrv en_drv en 100
 cenpad en 0 1p
@@ -31,7 +31,7 @@ xreplica replica 0 0 rppd w=0.5e-6 l=60e-6 m=1 b=0
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(x1.xbias.degen) i(vreplica)
+save v(x1.xbias.degen) i(vreplica)
 tran 0.1u 1.7m 0 1u
 
 let iref = i(vreplica)*1e6

@@ -11,9 +11,9 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * EN driver at the VDDL level, command edge at 10 us
-* The edge takes 20 ns because with 10 ns the fast_hot run stops on a too-small timestep at its
-* end, as the enable level shifter flips.
-ven_cmd en_cmd 0 pwl(0 0 10u 0 10.02u 1)
+* The edge takes 100 ns. With a 10 or 20 ns edge the level shifter flips in its last few ns, and
+* gear integration can stop there on a too-small timestep.
+ven_cmd en_cmd 0 pwl(0 0 10u 0 10.1u 1)
 ben en_drv 0 v=v(vddl)*v(en_cmd)
 rdrv en_drv en 100
 cenpad en 0 1p
@@ -30,15 +30,17 @@ cpg pg 0 1p
 .control
 set num_threads=1
 save v(vout) i(vdd) i(vlog) i(vref)
-tran 20n 400u 0 0.2u
+tran 20n 1m 0 0.5u
 
-* supply currents once settled, as delivered by each source
+* supply currents as delivered by each source
+* At no load the loop trims VOUT up slowly, and the capacitor still draws about 2 uA at 400 us,
+* so the window starts at 900 us.
 let supply_ua = -i(vdd)*1e6
 let logic_ua = -i(vlog)*1e6
 let reference_ua = -i(vref)*1e6
-meas tran iq_ua avg supply_ua from=350u to=400u
-meas tran iq_vddl_ua avg logic_ua from=350u to=400u
-meas tran iq_vref_ua avg reference_ua from=350u to=400u
-meas tran idle_vout_v avg v(vout) from=350u to=400u
+meas tran iq_ua avg supply_ua from=900u to=1m
+meas tran iq_vddl_ua avg logic_ua from=900u to=1m
+meas tran iq_vref_ua avg reference_ua from=900u to=1m
+meas tran idle_vout_v avg v(vout) from=900u to=1m
 .endc
 .end

@@ -11,9 +11,9 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * EN driver at the VDDL level, command edge at 10 us
-* The edge takes 20 ns because with 10 ns the fast_hot run stops on a too-small timestep at its
-* end, as the enable level shifter flips.
-ven_cmd en_cmd 0 pwl(0 0 10u 0 10.02u 1)
+* The edge takes 100 ns. With a 10 or 20 ns edge the level shifter flips in its last few ns, and
+* gear integration can stop there on a too-small timestep.
+ven_cmd en_cmd 0 pwl(0 0 10u 0 10.1u 1)
 ben en_drv 0 v=v(vddl)*v(en_cmd)
 rdrv en_drv en 100
 cenpad en 0 1p
@@ -42,7 +42,7 @@ meas tran vout_3v6_v avg v(vout) from=290u to=300u
 let line_dc = (vout_3v6_v - vout_2v7_v)*1e3
 echo "line_dc_mv = $&line_dc"
 
-* Peak deviation after each edge from the level before it, signed, whichever way is larger
+* peak deviation after each edge, signed, whichever way is larger
 meas tran up_high_v max v(vout) from=200u to=300u
 meas tran up_low_v min v(vout) from=200u to=300u
 let line_up = (up_high_v - vout_2v7_v)*1e3

@@ -50,8 +50,8 @@ ac dec 50 1 100meg
 wrdata tian_i.dat v(vout) v(sense) i(vprobe)
 
 * inner section at 20 mA
-* The output capacitor is made 1 F with no ESR, so the loop stays closed at DC while VOUT
-* carries no signal from 1 kHz up; the probe then drives the amplifier input alone.
+* The output capacitor becomes 1 F with 1 uohm of ESR. The loop stays closed at DC, but VOUT
+* holds still from 1 kHz up, and the probe then drives the amplifier input alone.
 alter iprobe ac = 0
 alter vprobe ac = 1
 alter vset dc = 20m

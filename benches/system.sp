@@ -14,11 +14,11 @@ rref vref_src vref 1k
 * EN driver at the VDDL level, so that it collapses with VDDL
 * enable at 50 us, low pulses of 1 us at 350 us and 5 us at 450 us, shutdown at 650 us,
 * enable again at 850 us, command low from 1100 us while VDDL is away
-ven_cmd en_cmd 0 pwl(0 0 50u 0 50.005u 1
-+ 350u 1 350.005u 0 351u 0 351.005u 1
-+ 450u 1 450.005u 0 455u 0 455.005u 1
-+ 650u 1 650.005u 0 850u 0 850.005u 1
-+ 1100u 1 1100.01u 0)
+ven_cmd en_cmd 0 pwl(0 0 50u 0 50.05u 1
++ 350u 1 350.05u 0 351u 0 351.05u 1
++ 450u 1 450.05u 0 455u 0 455.05u 1
++ 650u 1 650.05u 0 850u 0 850.05u 1
++ 1100u 1 1100.05u 0)
 ben en_drv 0 v=v(vddl)*v(en_cmd)
 rdrv en_drv en 100
 cenpad en 0 1p
@@ -43,17 +43,17 @@ tran 0.1u 1300u 0 0.3u
 meas tran vdd_level find v(vdd) at=45u
 meas tran vlogic_level find v(vddl) at=45u
 meas tran tap_hi_v find v(x1.xpg.tap_hi) at=640u
-let pg_high = v(pg) gt 0.5*v(vddl)
+* PG counts as high above half of VDDL, and as low while VDDL itself is below 0.5 V
+let pg_high = (v(pg) gt 0.5*v(vddl))*(v(vddl) gt 0.5)
 
 * power-up with EN low
 meas tran ramp_vout_max_v max v(vout) from=0 to=45u
 meas tran ramp_pg_max_v max v(pg) from=0 to=45u
+meas tran ramp_pg_high max pg_high from=0 to=45u
 let check_ramp_vout = ramp_vout_max_v lt 0.1
-let check_ramp_pg = ramp_pg_max_v lt 0.5*vlogic_level
-let ramp_enable = (v(x1.en_hv) gt 0.5*v(vdd))*(v(vdd) gt 0.5)
-meas tran ramp_enable_s integ ramp_enable from=0 to=45u
-let ramp_enable_us = ramp_enable_s*1e6
-echo "ramp_enable_us = $&ramp_enable_us"
+let check_ramp_pg = ramp_pg_high lt 0.5
+let ramp_enable = 1e6*(v(x1.en_hv) gt 0.5*v(vdd))*(v(vdd) gt 0.5)
+meas tran ramp_enable_us integ ramp_enable from=0 to=45u
 
 * wake at 1 mA
 meas tran wake_vout_v find v(vout) at=240u
@@ -98,8 +98,9 @@ let check_release_pg = release_pg_v gt 0.5*vlogic_level
 
 * shutdown
 meas tran shutdown_pg_max_v max v(pg) from=652u to=849u
+meas tran shutdown_pg_high max pg_high from=652u to=849u
 meas tran shutdown_gate_v find v(x1.gate) at=845u
-let check_shutdown_pg = shutdown_pg_max_v lt 0.5*vlogic_level
+let check_shutdown_pg = shutdown_pg_high lt 0.5
 let check_shutdown_gate = shutdown_gate_v gt vdd_level - 0.1
 
 * enable 200 us after shutdown, output still charged
@@ -131,14 +132,14 @@ meas tran vddl_back_gate_v find v(x1.gate) at=1290u
 meas tran vddl_back_start_v find v(vout) at=1151u
 meas tran vddl_back_vout_v find v(vout) at=1290u
 meas tran vddl_back_pg_max_v max v(pg) from=1155u to=1300u
+meas tran vddl_back_pg_high max pg_high from=1155u to=1300u
 let check_vddl_back_en_hv = vddl_back_en_hv_v lt 0.1
 let check_vddl_back_gate = vddl_back_gate_v gt vdd_level - 0.1
 let check_vddl_back_vout = vddl_back_vout_v lt vddl_back_start_v
-let check_vddl_back_pg = vddl_back_pg_max_v lt 0.5*vlogic_level
+let check_vddl_back_pg = vddl_back_pg_high lt 0.5
 
 * longest time with PG high and SENSE below its falling threshold
-* VDDL below 0.5 V counts as PG low, because PG then follows VDDL down.
-let pg_false = pg_high*(v(vddl) gt 0.5)*(v(vout) lt 1.02)
+let pg_false = pg_high*(v(vout) lt 1.02)
 let points = length(time)
 let index = 1
 let interval = 0

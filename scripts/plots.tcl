@@ -1,0 +1,99 @@
+#!/usr/bin/env tclsh
+# Datasheet plots from the run folders of a signoff run: tclsh scripts/plots.tcl ?SPEC_FOLDER?
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+set runs [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/legwake/spec"}]
+if {![file isdirectory $runs]} {
+    fail "$runs holds no signoff run; run make signoff first"
+}
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not on PATH"
+}
+set out doc/plots
+file mkdir $out
+set scratch build/plots
+file mkdir $scratch
+
+# the one run folder of BENCH whose name starts with PREFIX
+proc folder {bench prefix} {
+    set found [glob -nocomplain -types d [file join $::runs $bench $prefix]]
+    if {[llength $found] != 1} {
+        fail "expected one folder $bench/$prefix under $::runs, found [llength $found]"
+    }
+    lindex $found 0
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script} message]} {
+        fail "gnuplot: $message"
+    }
+}
+
+proc style {} {
+    return "set terminal pngcairo size 640,400 font 'sans,10'
+set grid
+set key bottom right"
+}
+
+# wake-up at the three corners, 10 mohm
+set lines {}
+foreach corner {typical slow_cold fast_hot} {
+    set data [file join [folder wake ${corner}_esr_0.01] wake.dat]
+    if {![file isfile $data]} {
+        fail "$data is missing"
+    }
+    lappend lines "'$data' using (\$1*1e6):(\$2) with lines title '$corner'"
+}
+gnuplot "[style]
+set output '$out/wake.png'
+set xlabel 'time (us), EN rises at 10 us'
+set ylabel 'VOUT (V)'
+set title 'Wake-up at 1 mA, 1 uF with 10 mohm ESR'
+plot [join $lines {, }]"
+
+# loop gain at 20 mA, typical, both ESR values
+set lines {}
+foreach esr {0.01 0.5} {
+    set folder [folder loop typical_esr_${esr}_iload_0.02]
+    lassign [measure::tian_runs [file join $folder tian_v.dat] [file join $folder tian_i.dat]] \
+        frequencies voltage_run current_run
+    set gains [measure::tian_gain $voltage_run $current_run]
+    set table [file join $::scratch loop_$esr.dat]
+    set channel [open $table w]
+    foreach frequency $frequencies gain $gains {
+        puts $channel "$frequency [expr {20.0 * log10([measure::cabs $gain])}] [measure::cphase $gain]"
+    }
+    close $channel
+    lappend lines "'$table' using 1:2 with lines title 'gain, ESR $esr ohm'"
+    lappend lines "'$table' using 1:3 axes x1y2 with lines dashtype 2 title 'phase, ESR $esr ohm'"
+}
+gnuplot "[style]
+set output '$out/loop_gain.png'
+set logscale x
+set format x '10^{%T}'
+set xlabel 'frequency (Hz)'
+set ylabel 'loop gain (dB)'
+set y2label 'phase (deg)'
+set y2tics
+set ytics nomirror
+set key top right
+set title 'Tian loop gain at 20 mA, typical'
+plot [join $lines {, }]"
+
+# drive floor at slow, 125 C, 2.7 V
+set data [file join [folder drive slow_cold*] floor.dat]
+gnuplot "[style]
+set output '$out/drive_floor.png'
+set xlabel 'load (mA)'
+set ylabel 'voltage (V)'
+set key top right
+set title 'Closed-loop drive floor, slow, 125 C, 2.7 V'
+plot '$data' using (\$1*1e3):2 with lines title 'VOUT', '' using (\$3*1e3):4 with lines title 'pass gate'"
+
+puts "plots: [lsort [glob $out/*.png]]"
