@@ -14,16 +14,18 @@ x1 vdd 0 vddl vref en vout vout pg legwake
 cpg pg 0 1p
 * electronic load: the set current above 0.5 V, falling to zero at 0 V, so that a lost
 * operating point can't drive VOUT far negative
-vset set 0 0
 bload vout 0 i=v(set)*min(1, max(v(vout), 0)/0.5)
 
-* the bias loop has a zero-current state; start the operating point in the running one
-.nodeset v(x1.xbias.nbias)=0.9 v(x1.vref_ss)=1.2 v(vout)=1.2
+* The bias loop has a zero-current state. Start the operating point in the running one at
+* 20 mA, where the loop is stiffest, and sweep the load down from there.
+vset set 0 20m
+.nodeset v(x1.xbias.nbias)=0.8 v(x1.vref_ss)=1.2 v(vout)=1.2
++ v(x1.gate)={vdd-1.05} v(x1.ea_out)={vdd-1.9} v(x1.xbias.pbias)={vdd-0.9}
 
 .control
 set num_threads=1
 save v(vout) v(vref) v(x1.ea_out) v(x1.xea.diode) v(x1.gate)
-dc vset 0 20m 0.5m
+dc vset 20m 0 -0.5m
 meas dc vout_min_v min v(vout)
 meas dc vout_max_v max v(vout)
 let headroom = (v(x1.ea_out) - v(x1.xea.diode))*1e3

@@ -10,6 +10,7 @@ port gate out
 group {level shifter}
 device MN1    nmos  {shift EN VSS VSS} {w=2u l=0.5u ng=1} {gate sees VDDL only, so short L is safe}
 device MP1    pmos  {shift VDDL VDD VDD} {w=0.5u l=300u ng=1} {load gated by VDDL: 50 nA running, and it grows when VDDL is lost}
+device CP1    cmim  {VDD shift} {w=3u l=3u} {about 14 fF: shift follows a rising VDD, so power-up lands in shutdown}
 device MPK    pmos  {shift run VDD VDD} {w=0.5u l=20u ng=1} {keeper, on in shutdown only}
 device MNK    nmos  {EN VDDL VSS VSS} {w=0.5u l=100u ng=1} {weak pull-down: a floating EN falls to shutdown, under 0.5 uA from the EN driver}
 
