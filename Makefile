@@ -2,7 +2,7 @@
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematic netlist characterise tests signoff test plots clean
+.PHONY: all schematic netlist benches characterise datasheet tests signoff test plots clean
 
 all: netlist
 
@@ -17,8 +17,14 @@ schematic:
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 
+benches: netlist
+	$(TCLSH) benches/stress_gen.tcl
+
 characterise:
 	$(TCLSH) scripts/characterise.tcl
+
+datasheet: netlist
+	$(TCLSH) scripts/datasheet.tcl
 
 tests:
 	$(TCLSH) tests/run.tcl

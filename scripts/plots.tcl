@@ -36,7 +36,7 @@ proc gnuplot {script} {
 }
 
 proc style {} {
-    return "set terminal pngcairo size 640,400 font 'sans,10'
+    return "set terminal pngcairo size 640,400 font 'sans,10' noenhanced
 set grid
 set key bottom right"
 }
@@ -66,8 +66,13 @@ foreach esr {0.01 0.5} {
     set gains [measure::tian_gain $voltage_run $current_run]
     set table [file join $::scratch loop_$esr.dat]
     set channel [open $table w]
+    set previous 0.0
     foreach frequency $frequencies gain $gains {
-        puts $channel "$frequency [expr {20.0 * log10([measure::cabs $gain])}] [measure::cphase $gain]"
+        # unwrapped from the lowest frequency, as the margin is
+        set phase [measure::cphase $gain]
+        set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        set previous $phase
+        puts $channel "$frequency [expr {20.0 * log10([measure::cabs $gain])}] $phase"
     }
     close $channel
     lappend lines "'$table' using 1:2 with lines title 'gain, ESR $esr ohm'"
@@ -76,10 +81,10 @@ foreach esr {0.01 0.5} {
 gnuplot "[style]
 set output '$out/loop_gain.png'
 set logscale x
-set format x '10^{%T}'
+set format x '%.0e'
 set xlabel 'frequency (Hz)'
 set ylabel 'loop gain (dB)'
-set y2label 'phase (deg)'
+set y2label 'phase (deg); the margin is 180 deg above it at 0 dB'
 set y2tics
 set ytics nomirror
 set key top right
