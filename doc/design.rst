@@ -31,8 +31,9 @@ Blocks
      - 33 uA
    * - legwake_switch
      - Level shifter from VDDL to VDD: an NMOS pull-down on EN against a 300 um long PMOS
-       load gated by VDDL, a keeper on in shutdown only, a weak pull-down on EN, two inverters
-       to en_hv_b and en_hv, and PMOS pull-ups on ea_out and gate
+       load gated by VDDL, a keeper on in shutdown only, a weak pull-down on EN, a 14 fF
+       capacitor that lands power-up in shutdown, two inverters to en_hv_b and en_hv, and PMOS
+       pull-ups on ea_out and gate
      - 0.12 uA running, none in shutdown
    * - legwake_pass
      - sg13_hv PMOS, W = 4000 um, L = 0.5 um (200 fingers), and a 240 kohm rhigh bleed
@@ -81,3 +82,23 @@ gives it. A longer L would leak less per um but needs more width for the same dr
 L = 1 um the 20 mA would need almost 7000 um at 1.1 V. So W = 4000 um and L = 0.5 um were
 chosen, and the levers that the plan lists (longer L, a lower buffer floor, a series switch)
 were not needed.
+
+Amplifier balance
+-----------------
+
+The plan keeps the diode node of the mirror and ea_out within about 0.5 V of each other over
+corners and loads, because their difference sets the systematic offset of a five-transistor
+amplifier. The dc bench prints that difference. In the sign-off run of 2026-12-25 (mean of 30
+samples, schematic) it spans -511 to +83 mV at typical, -728 to -198 mV at slow_cold and -174 to
++556 mV at fast_hot, from 20 mA to no load. The slow_cold and fast_hot ends are slightly wider
+than the plan's 0.5 V, and the output rows still hold with 9 mV (output_low, slow_cold) and
+12 mV (output_high, fast_hot) to spare.
+
+Known limits of this release
+----------------------------
+
+A cold start draws 0.16 to 0.53 A from VDD for about 2 us, because the loop only closes once
+the NMOS pair conducts (see the datasheet). A current limit on the pass device would bound it,
+but it must stay above the drive bench's floor at about 54 mA, and the drive margin has only
+18 mV to spare. The input pair has L of 0.5 um and sees 3.5 V from gate to drain in shutdown,
+and no switch drive is clamped below the 3.6 V rail yet.

@@ -98,8 +98,11 @@ release and stands in ``signoff/pending``.
        leakage; a VDD ramp with VDDL absent leaves the state to chance.
      - The level shifter is a pull-down against a long PMOS load gated by VDDL, with a keeper on
        in shutdown only, and a weak pull-down on EN. Losing VDDL or EN drive falls to shutdown.
-     - system bench removes VDDL while running; switch_block bench ramps VDD with VDDL at 0 V
-       and disconnects the EN driver while running.
+       A small capacitor from VDD to the shifter's input node lands power-up in shutdown, which
+       the system bench showed was needed when VDD and VDDL ramp together.
+     - system bench ramps VDD and VDDL together with EN low and removes VDDL while running,
+       rows function_typical and function; switch_block bench ramps VDD with VDDL at 0 V and
+       disconnects the EN driver while running.
    * - R10
      - minor
      - The level shifter at ss, -40 C, VDD 3.6 V, VDDL 1.08 V, a crossing that no locked corner

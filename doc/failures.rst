@@ -52,3 +52,31 @@ Characterisation sweep that did not sweep
 The first pass-device drive sweep handed a vector to ``alter``, which ngspice refused with an
 error but carried on, so every gate voltage gave the same drive. The sweep now passes the value,
 and ``scripts/characterise.tcl`` fails on any ngspice error line.
+
+Regulator woke during power-up with EN low
+------------------------------------------
+
+The system bench ramps VDD and VDDL together over 20 us with EN low. The level shifter's shift
+node started at 0 V, which reads as enabled, and only the long VDDL-gated load (MP1) pulled it
+back. With VDDL still low that took 12 to 14 us, long enough for VOUT to reach 0.41 V at
+slow_cold and 0.71 V at fast_hot, with a short PG pulse. A 14 fF cmim (CP1) from VDD to shift
+now makes shift follow a rising VDD, so power-up lands in shutdown. A 600 fF capacitor did the
+same but slowed the shutdown edge to 14 us, and 37 fF still let PG stay high 2 us after EN fell
+at slow_cold; with 14 fF the shutdown edge takes 0.36 us at slow_cold and 3.6 V.
+
+Operating point lost in a mismatch sample
+-----------------------------------------
+
+Two of the 30 slow_cold samples of the dc bench found no operating point at no load. ngspice fell
+back to a transient operating point with VOUT at 0 V, and output_low read 0.20 V. The sweep now
+starts at 20 mA, where the loop is stiffest, with node sets on the bias, the pass gate and
+ea_out, and runs down to no load. No sample needs the fallback since.
+
+Time step too small at a sharp EN edge
+--------------------------------------
+
+With EN edges of 5 to 20 ns, ngspice stopped on a too-small time step a few ns after the edge,
+at one corner or another (nodes vref, en or the bias start node). Changing either long device
+of the level shifter, or the simulator's tolerances, moved the failure rather than removing it,
+so it is numerical and not a fault of the circuit. The benches drive EN with 50 ns (system,
+bias_start) or 100 ns (the others) edges, which ran at every corner.

@@ -10,7 +10,7 @@ proc fail {message} {
 if {[auto_execok signoff] eq ""} {
     fail "the signoff command is not on PATH"
 }
-set benches [expr {[llength $argv] ? $argv : {line_step stress ea_block bias_block}}]
+set benches [expr {[llength $argv] ? $argv : {idle shutdown line_step stress ea_block bias_block}}]
 set corners {typical slow_cold fast_hot}
 set out build/datasheet
 file mkdir $out
