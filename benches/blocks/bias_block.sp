@@ -22,6 +22,7 @@ xload_buf buf_diode buf_diode vload vload sg13_hv_pmos w=6u l=2u ng=1 m=1
 
 .control
 set num_threads=1
+save i(vdd) i(vsense_buf) i(vsense_ea) i(vsense_pg) v(ib_buf) v(ib_ea)
 tran 50n 1.8m
 
 let idd = -i(Vdd)

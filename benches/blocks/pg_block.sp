@@ -28,6 +28,7 @@ cpg pg 0 50f
 
 .control
 set num_threads=1
+save i(vdd) i(vlog) i(vref) v(pg) v(sense) v(vddl) v(vref_ss) v(x1.tap_hi)
 tran 0.1u 1040u 0 0.2u
 
 let half = mean(v(vddl))/2

@@ -33,6 +33,7 @@ xgate_sink gate run_bias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 .control
 set num_threads=1
+save i(vdd) i(ven_pin) i(vlog) v(ea_out) v(en) v(en_hv) v(en_hv_b) v(gate) v(vdd) v(vddl)
 tran 5n 1000u 0 0.1u
 
 * supply levels from the run itself; {vdd} and {vlogic} are not expanded inside .control

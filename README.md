@@ -38,28 +38,36 @@ sequencer in release 0.3.
 
 Every row of the specification, with its limit and its figure at the typical corner. A row
 that the specification holds at one other corner shows the figure there. All figures come from
-the schematic, in the sign-off run of the CI job listed below the table; the other corners'
-figures are in that run's `build/signoff/legwake/spec/table.md`.
+the schematic, in the sign-off run of the CI job described below the table; the other corners'
+figures are in that run's `build/signoff/legwake/spec/table.md` and in the datasheet.
 
-| Row | Limit | Typical | Source |
-|---|---|---|---|
-| output_low (30 samples, mean less 3 sigma) | at least 1.164 V | 1.177 V | schematic |
-| output_high (30 samples, mean plus 3 sigma) | at most 1.236 V | 1.212 V | schematic |
-| drive_margin (slow, 125 C, 2.7 V only) | at least 300 mV | 318 mV at slow, 125 C, 2.7 V | schematic |
-| phase_margin (0 to 20 mA, 10 mohm and 0.5 ohm) | at least 45 deg | 62.1 deg (20 mA, 0.5 ohm) | schematic |
-| undershoot (1 to 20 mA, 1 us edge) | at most 100 mV | 7.3 mV | schematic |
-| wake_time (1 mA) | at most 150 us | 67.5 us | schematic |
-| wake_overshoot (1 mA) | at most 5 % | 0.00 % | schematic |
-| quiescent (no load) | at most 100 uA | 60.9 uA | schematic |
-| shutdown_current (fast_hot only) | at most 2 uA | 0.38 uA at fast_hot | schematic |
-| psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 58.0 dB | schematic |
-| quiescent_stretch (stretch) | at most 50 uA | 60.9 uA, missed | schematic |
-| function_typical | 0 failed checks | 0 | schematic |
-| function (every corner) | 0 failed checks | 0 | schematic |
-| bias_startup | at least 1 uA | 2.97 uA | schematic |
-| model_agreement | at most 10 % | not built (release 0.3) | |
-| sequencer_bench, sequencer_reset | 0 | not built (release 0.3) | |
-| flow_setup, flow_hold, flow_routing | slack 0 ns or more, 0 violations | not built (release 0.3) | |
+| Row | Limit | Typical | Source | CI run |
+|---|---|---|---|---|
+| output_low (30 samples, mean less 3 sigma) | at least 1.164 V | 1.177 V | schematic | CI of 2026-12-25 |
+| output_high (30 samples, mean plus 3 sigma) | at most 1.236 V | 1.212 V | schematic | CI of 2026-12-25 |
+| drive_margin (slow, 125 C, 2.7 V only) | at least 300 mV | 318 mV at slow, 125 C, 2.7 V | schematic | CI of 2026-12-25 |
+| phase_margin (0 to 20 mA, 10 mohm and 0.5 ohm) | at least 45 deg | 62.1 deg (20 mA, 0.5 ohm) | schematic | CI of 2026-12-25 |
+| undershoot (1 to 20 mA, 1 us edge) | at most 100 mV | 7.3 mV | schematic | CI of 2026-12-25 |
+| wake_time (1 mA) | at most 150 us | 67.5 us | schematic | CI of 2026-12-25 |
+| wake_overshoot (1 mA) | at most 5 % | 0.00 % | schematic | CI of 2026-12-25 |
+| quiescent (no load) | at most 100 uA | 60.9 uA | schematic | CI of 2026-12-25 |
+| shutdown_current (fast_hot only) | at most 2 uA | 0.38 uA at fast_hot | schematic | CI of 2026-12-25 |
+| psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 58.0 dB | schematic | CI of 2026-12-25 |
+| quiescent_stretch (stretch) | at most 50 uA | 60.9 uA, missed | schematic | CI of 2026-12-25 |
+| function_typical | 0 failed checks | 0 | schematic | CI of 2026-12-25 |
+| function (every corner) | 0 failed checks | 0 | schematic | CI of 2026-12-25 |
+| bias_startup | at least 1 uA | 2.97 uA | schematic | CI of 2026-12-25 |
+| model_agreement | at most 10 % | not built (release 0.3) | | none |
+| sequencer_bench, sequencer_reset | 0 | not built (release 0.3) | | none |
+| flow_setup, flow_hold, flow_routing | slack 0 ns or more, 0 violations | not built (release 0.3) | | none |
+
+The project adds three rows of its own, from the design review:
+
+| Row | Limit | Figure | Source | CI run |
+|---|---|---|---|---|
+| switch_crossing (slow_cold, VDD 3.6 V) | at most 100 ns | 20.6 ns | schematic | CI of 2026-12-25 |
+| pg_fall_offset (30 samples, mean and 3 sigma) | 1.005 to 1.035 V | 1.011 to 1.027 V | schematic | CI of 2026-12-25 |
+| pg_rise_offset (30 samples, mean and 3 sigma) | 1.089 to 1.119 V | 1.095 to 1.112 V | schematic | CI of 2026-12-25 |
 
 CI run: `.ci/run` on a clean clone of this tree, 2026-12-25, verdict SIGNOFF OPEN (everything
 that fails is on the pending list). The worst corners of the binding rows in that run were
