@@ -1,18 +1,9 @@
 #!/usr/bin/env tclsh
 # Pass device per um at the corners that size it: tclsh scripts/characterise.tcl
 
-proc fail {message} {
-    puts stderr "characterise: $message"
-    exit 1
-}
-
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
-    fail "PDK_ROOT must point at a folder holding ihp-sg13g2"
-}
-if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH"
-}
-set env(PDK) ihp-sg13g2
+source [file join [file dirname [info script]] require.tcl]
+require_kit
+require_tool ngspice
 set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 set deck [file normalize benches/characterise_pass.sp]
 

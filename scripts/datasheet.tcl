@@ -2,14 +2,8 @@
 # Datasheet figures of the benches that no row uses, at the three corners:
 # tclsh scripts/datasheet.tcl ?BENCH ...?
 
-proc fail {message} {
-    puts stderr "datasheet: $message"
-    exit 1
-}
-
-if {[auto_execok signoff] eq ""} {
-    fail "the signoff command is not on PATH"
-}
+source [file join [file dirname [info script]] require.tcl]
+require_tool signoff
 set benches [expr {[llength $argv] ? $argv : {idle shutdown line_step stress ea_block bias_block}}]
 set corners {typical slow_cold fast_hot}
 set out build/datasheet

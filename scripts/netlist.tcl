@@ -1,18 +1,9 @@
 #!/usr/bin/env tclsh
 # Netlist every xschem leaf cell under cells/ to build/xschem/CELL.spice.
 
-proc fail {message} {
-    puts stderr "netlist: $message"
-    exit 1
-}
-
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
-    fail "PDK_ROOT must point at a folder holding ihp-sg13g2"
-}
-if {[auto_execok xschem] eq ""} {
-    fail "xschem is not on PATH"
-}
-set env(PDK) ihp-sg13g2
+source [file join [file dirname [info script]] require.tcl]
+require_kit
+require_tool xschem
 set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # xschem needs a user folder even with an empty HOME

@@ -2,19 +2,13 @@
 # Datasheet plots from the run folders of a signoff run: tclsh scripts/plots.tcl ?SPEC_FOLDER?
 
 source [file join [file dirname [info script]] measure.tcl]
-
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] require.tcl]
 
 set runs [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/legwake/spec"}]
 if {![file isdirectory $runs]} {
     fail "$runs holds no signoff run; run make signoff first"
 }
-if {[auto_execok gnuplot] eq ""} {
-    fail "gnuplot is not on PATH"
-}
+require_tool gnuplot
 set out doc/plots
 file mkdir $out
 set scratch build/plots
