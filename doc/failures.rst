@@ -6,19 +6,17 @@ Each failure met while building Legwake, with its cause and the fix now in the d
 Bias start-up node left floating
 --------------------------------
 
-The first start-up branch of legwake_bias left its injection node floating once the core was
-running, so whether it kicked the core on the next enable depended on charge left from the last
-one. The branch is now one long PMOS (0.5 um by 200 um, MPS) that pulls the start node up
-whenever the block is enabled, MNK pulls it down once nbias is up, and MNSD clears it in
-shutdown.
+The first start-up branch of legwake_bias left a node floating, so its state at an enable
+edge was not defined. The branch is now one long PMOS (0.5 um by 200 um, MPS) that pulls the
+start node up whenever the block is enabled, MNK pulls it down once nbias is up, and MNSD
+clears it in shutdown.
 
 Power-good glitch at release
 ----------------------------
 
-The shutdown clamps on the two power-good comparators first pulled their outputs high. At the
-enable edge the comparators briefly read as good before their tails had current, and PG
-glitched. The clamps (MA8, MB8) now pull the first-stage outputs low, which reads as not good in
-shutdown and during release.
+The shutdown clamps on the first stages of the two power-good comparators first pulled their
+outputs high, and PG glitched at the enable edge. The clamps (MA8, MB8) now pull those outputs
+low, which reads as not good in shutdown and during release.
 
 Amplifier mirror offset over load and corner
 --------------------------------------------
@@ -28,7 +26,8 @@ diode node and ea_out, because the two mirror devices see different drain voltag
 mirror (2 um by 0.7 um) put the diode node about 0.8 V above ea_out at 20 mA, for -18 mV at
 typical. A narrow, long mirror (0.5 um by 1.2 um) fixed that but put the output device near
 triode at fast_hot with no load, for +21 mV. The mirror is now 0.8 um by 1 um. In schematic runs
-of our own without mismatch, VOUT less 1.2 V at 0, 10 and 20 mA was -4.5, -13.3 and -15.8 mV at
+of our own without mismatch, made before the level shifter existed and with a behavioural
+stand-in for it, VOUT less 1.2 V at 0, 10 and 20 mA was -4.5, -13.3 and -15.8 mV at
 slow_cold, +1.1, -8.5 and -11.0 mV at typical and +11.3, -1.7 and -4.6 mV at fast_hot.
 
 Load sweep lost the operating point
