@@ -32,8 +32,7 @@ tests:
 signoff: netlist
 	$(TCLSH) scripts/signoff.tcl $(CONFIGS)
 
-test: netlist tests
-	$(TCLSH) scripts/signoff.tcl $(CONFIGS)
+test: tests signoff
 
 plots:
 	$(TCLSH) scripts/plots.tcl

@@ -206,6 +206,19 @@ proc measure::tian_gain {voltage_run current_run} {
     return $gains
 }
 
+# Phases of a loop gain in degrees, unwrapped from the first point.
+proc measure::phases {gains} {
+    set phases {}
+    set previous 0.0
+    foreach gain $gains {
+        set phase [cphase $gain]
+        set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        lappend phases $phase
+        set previous $phase
+    }
+    return $phases
+}
+
 # Phase margin at the first fall of |T| through 0 dB. The phase is unwrapped from the lowest
 # frequency, where the loop gain of a negative-feedback loop is positive real, so an unstable
 # loop reads a negative margin instead of wrapping round to a large positive one.
@@ -224,14 +237,7 @@ proc measure::margin {frequencies gains} {
         error "loop gain starts below 0 dB ([format %.2f $gain_db] dB at $low Hz)"
     }
 
-    set phases {}
-    set previous 0.0
-    foreach gain $gains {
-        set phase [cphase $gain]
-        set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
-        lappend phases $phase
-        set previous $phase
-    }
+    set phases [phases $gains]
 
     set count [llength $frequencies]
     for {set index 1} {$index < $count} {incr index} {

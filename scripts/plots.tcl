@@ -60,12 +60,7 @@ foreach esr {0.01 0.5} {
     set gains [measure::tian_gain $voltage_run $current_run]
     set table [file join $::scratch loop_$esr.dat]
     set channel [open $table w]
-    set previous 0.0
-    foreach frequency $frequencies gain $gains {
-        # unwrapped from the lowest frequency, as the margin is
-        set phase [measure::cphase $gain]
-        set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
-        set previous $phase
+    foreach frequency $frequencies gain $gains phase [measure::phases $gains] {
         puts $channel "$frequency [expr {20.0 * log10([measure::cabs $gain])}] $phase"
     }
     close $channel

@@ -1,14 +1,11 @@
 #!/usr/bin/env tclsh
 # Run signoff whole on each configuration given: tclsh scripts/signoff.tcl signoff/NAME.toml ...
 
+source [file join [file dirname [info script]] require.tcl]
 if {[llength $argv] == 0} {
-    puts stderr "signoff.tcl: no configuration given"
-    exit 1
+    fail "no configuration given"
 }
-if {[auto_execok signoff] eq ""} {
-    puts stderr "signoff.tcl: the signoff command is not on PATH"
-    exit 1
-}
+require_tool signoff
 
 set failed 0
 foreach config $argv {
