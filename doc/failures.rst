@@ -58,16 +58,18 @@ Regulator woke during power-up with EN low
 The system bench ramps VDD and VDDL together over 20 us with EN low. The level shifter's shift
 node started at 0 V, which reads as enabled, and only the long VDDL-gated load (MP1) pulled it
 back. With VDDL still low that took 12 to 14 us, long enough for VOUT to reach 0.41 V at
-slow_cold and 0.71 V at fast_hot, with a short PG pulse. A 14 fF cmim (CP1) from VDD to shift
+slow_cold and 0.71 V at fast_hot, with a short PG pulse (system bench, schematic, signoff sim
+runs of 2026-12-25). A 14 fF cmim (CP1) from VDD to shift
 now makes shift follow a rising VDD, so power-up lands in shutdown. A 600 fF capacitor did the
 same but slowed the shutdown edge to 14 us, and 37 fF still let PG stay high 2 us after EN fell
-at slow_cold; with 14 fF the shutdown edge takes 0.36 us at slow_cold and 3.6 V.
+at slow_cold; with 14 fF the shutdown edge takes 0.36 us at slow_cold and 3.6 V (switch_block bench,
+schematic).
 
 Operating point lost in a mismatch sample
 -----------------------------------------
 
 Two of the 30 slow_cold samples of the dc bench found no operating point at no load. ngspice fell
-back to a transient operating point with VOUT at 0 V, and output_low read 0.20 V. The sweep now
+back to a transient operating point with VOUT at 0 V, and output_low read 0.20 V (first sign-off run of 2026-12-25, schematic). The sweep now
 starts at 20 mA, where the loop is stiffest, with node sets on the bias, the pass gate and
 ea_out, and runs down to no load. No sample needs the fallback since.
 
