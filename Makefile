@@ -2,20 +2,15 @@
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematic netlist benches characterise datasheet tests signoff test plots clean
+.PHONY: all netlist layout benches characterise datasheet tests signoff test plots clean
 
 all: netlist
 
-schematic:
-	$(TCLSH) scripts/schematic.tcl legwake_bias
-	$(TCLSH) scripts/schematic.tcl legwake_switch
-	$(TCLSH) scripts/schematic.tcl legwake_ea
-	$(TCLSH) scripts/schematic.tcl legwake_buffer
-	$(TCLSH) scripts/schematic.tcl legwake_pass
-	$(TCLSH) scripts/schematic.tcl legwake_pg
-
 netlist:
 	$(TCLSH) scripts/netlist.tcl
+
+layout:
+	$(TCLSH) scripts/layout.tcl
 
 benches: netlist
 	$(TCLSH) benches/stress_gen.tcl
@@ -29,7 +24,7 @@ datasheet: netlist
 tests:
 	$(TCLSH) tests/run.tcl
 
-signoff: netlist
+signoff: netlist layout
 	$(TCLSH) scripts/signoff.tcl $(CONFIGS)
 
 test: tests signoff

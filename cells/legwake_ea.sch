@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/schematic.tcl from cells/src/legwake_ea.tcl; edit the table, not this file} -400 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -640 0 0 {name=p3 lab=VREF}
