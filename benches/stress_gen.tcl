@@ -14,7 +14,7 @@ proc read_lines {path} {
     return [split $text \n]
 }
 
-# leaf cells: ports and MOS devices
+# leaf cells: ports, MOS devices and the kit's resistors and capacitors
 set cells {}
 set devices {}
 foreach path [lsort [glob [file join $root build xschem *.spice]]] {
@@ -27,14 +27,21 @@ foreach path [lsort [glob [file join $root build xschem *.spice]]] {
             set cell [lindex $words 1]
             dict set cells $cell [lrange $words 2 end]
             dict set devices $cell {}
-        } elseif {$cell ne "" && [string match x* $first]
-                  && [regexp {^sg13_hv_([np])mos$} [lindex $words 5] -> type]} {
+        } elseif {$cell eq "" || ![string match x* $first]} {
+            continue
+        } elseif {[regexp {^sg13_hv_([np])mos$} [lindex $words 5] -> type]} {
             set length ""
             foreach word [lrange $words 6 end] {
                 regexp {^l=(.*)$} $word -> length
             }
             dict lappend devices $cell \
-                [list [lindex $words 0] [lrange $words 1 4] ${type}mos $length]
+                [list [lindex $words 0] {d g s b} [lrange $words 1 4] ${type}mos "l=$length"]
+        } elseif {[lindex $words 4] in {rhigh rppd}} {
+            dict lappend devices $cell \
+                [list [lindex $words 0] {p m b} [lrange $words 1 3] [lindex $words 4] ""]
+        } elseif {[lindex $words 3] eq "cap_cmim"} {
+            dict lappend devices $cell \
+                [list [lindex $words 0] {p m} [lrange $words 1 2] cmim ""]
         }
     }
 }
@@ -67,34 +74,59 @@ proc bench_net {instance nets cell net} {
     return [string tolower "x1.$top_net"]
 }
 
+# ngspice's control language has no two-argument max
+proc larger {target other} {
+    return "let $target = $target + ($other - $target)*($other gt $target)"
+}
+
 proc difference {a b} {
     if {$b eq "0"} {return "abs(v($a))"}
     if {$a eq "0"} {return "abs(v($b))"}
     return "abs(v($a) - v($b))"
 }
 
-# per-device measures
+# per-device measures: every pair of terminals, and for MOS devices the three of the datasheet
 set saved {}
 set body {}
 set count 0
 foreach {instance nets cell} $instances {
     foreach device [dict get $devices $cell] {
-        lassign $device name pins type length
-        lassign $pins drain gate source bulk
-        set drain [bench_net $instance $nets $cell $drain]
-        set gate [bench_net $instance $nets $cell $gate]
-        set source [bench_net $instance $nets $cell $source]
-        foreach net [list $drain $gate $source] {
+        lassign $device name pins cell_nets type size
+        set terminals {}
+        foreach pin $pins net $cell_nets {
+            set net [bench_net $instance $nets $cell $net]
+            dict set terminals $pin $net
             if {$net ne "0" && [lsearch -exact $saved $net] < 0} {
                 lappend saved $net
             }
         }
         set prefix [string tolower "${instance}_$name"]
-        lappend body "" "* [string tolower $instance.$name] $type l=$length"
-        foreach {kind a b} [list vgs $gate $source vgd $gate $drain vds $drain $source] {
-            lappend body "let stress = [difference $a $b]"
-            lappend body "meas tran ${prefix}_${kind}_v max stress"
-            lappend body "let stress_${kind}_max_v = stress_${kind}_max_v + (${prefix}_${kind}_v - stress_${kind}_max_v)*(${prefix}_${kind}_v gt stress_${kind}_max_v)"
+        lappend body "" "* [string tolower $instance.$name] $type $size"
+        if {$type in {nmos pmos}} {
+            foreach {kind a b} {vgs g s vgd g d vds d s} {
+                lappend body "let stress = [difference [dict get $terminals $a] [dict get $terminals $b]]"
+                lappend body "meas tran ${prefix}_${kind}_v max stress"
+                lappend body [larger stress_${kind}_max_v ${prefix}_${kind}_v]
+            }
+        }
+        set pairs {}
+        set seen {}
+        foreach a $pins {
+            foreach b $pins {
+                set key [lsort [list [dict get $terminals $a] [dict get $terminals $b]]]
+                if {[lindex $key 0] ne [lindex $key 1] && $key ni $seen} {
+                    lappend seen $key
+                    lappend pairs [difference {*}$key]
+                }
+            }
+        }
+        if {[llength $pairs] > 0} {
+            lappend body "let stress = [lindex $pairs 0]"
+            foreach pair [lrange $pairs 1 end] {
+                lappend body "let pair = $pair" [larger stress pair]
+            }
+            lappend body "meas tran ${prefix}_any_v max stress"
+            lappend body [larger stress_any_max_v ${prefix}_any_v]
         }
         incr count
     }
@@ -140,16 +172,22 @@ set deck [list \
     $save_line \
     "tran 0.1u 500u 0 0.3u" \
     "" \
-    "* largest |Vgs|, |Vgd| and |Vds| of each of the $count devices" \
+    "* largest |Vgs|, |Vgd| and |Vds| of each MOS device, and the largest voltage between any two" \
+    "* terminals of each of the $count devices" \
     "let stress_vgs_max_v = 0" \
     "let stress_vgd_max_v = 0" \
-    "let stress_vds_max_v = 0"]
+    "let stress_vds_max_v = 0" \
+    "let stress_any_max_v = 0"]
 set deck [concat $deck $body [list \
     "" \
     "* largest of each kind" \
     "echo \"stress_vgs_max_v = \$&stress_vgs_max_v\"" \
     "echo \"stress_vgd_max_v = \$&stress_vgd_max_v\"" \
     "echo \"stress_vds_max_v = \$&stress_vds_max_v\"" \
+    "echo \"stress_any_max_v = \$&stress_any_max_v\"" \
+    "meas tran supply_max_v max v(vdd)" \
+    "let over = (stress_any_max_v - supply_max_v)*1e3" \
+    "echo \"stress_over_vdd_mv = \$&over\"" \
     ".endc" \
     ".end"]]
 

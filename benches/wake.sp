@@ -34,6 +34,8 @@ save v(vout) v(pg) v(vddl) v(x1.xbias.degen) i(vdd)
 tran 20n 400u 0 0.2u
 
 wrdata wake.dat v(vout)
+let supply = -i(vdd)
+wrdata supply.dat supply
 
 * times from the command edge
 let since_en_us = (time - 10u)*1e6

@@ -21,3 +21,6 @@ T {gate} -55 14 0 0 0.15 0.15 {}
 L 4 60 -20 80 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=VOUT dir=out}
 T {VOUT} 55 -26 0 1 0.15 0.15 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=isense dir=out}
+T {isense} 55 -6 0 1 0.15 0.15 {}

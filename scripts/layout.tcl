@@ -30,5 +30,12 @@ foreach script $scripts {
     if {![file exists $target]} {
         fail "magic wrote no $target, see $out/$cell.log"
     }
+
+    # Magic leaves nSD and EXTBlock off its poly resistors
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    if {[catch {exec $python scripts/resistor_layers.py $target 2>@1} message]} {
+        fail "no resistor layers added to $target:\n$message"
+    }
+    puts $message
     puts "layout: $target"
 }

@@ -2,7 +2,7 @@
 # Bench figures computed from ngspice wrdata files: loop gain, settling, drive floor and worst case.
 
 namespace eval measure {
-    variable commands {tian settle floor worst}
+    variable commands {tian settle floor worst window}
 }
 
 # Reading wrdata files
@@ -435,6 +435,89 @@ proc measure::floor {loads vouts gates {reference 0.02} {drop 1.0}} {
         between $reference A and $high A"
 }
 
+# Windowed mean
+
+# Largest mean of a signal over any window of the given width that starts at or after t0 and
+# ends within the record. The signal is taken as linear between samples, so the running area is
+# exact for ngspice's uneven steps and a window may start or end between two samples.
+proc measure::window {times values width t0} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "the window needs at least two samples of time and value"
+    }
+    if {!($width > 0.0)} {
+        error "the window must be wider than 0 s"
+    }
+    set previous [lindex $times 0]
+    foreach time $times {
+        if {$time < $previous} {
+            error "time goes back at $time s"
+        }
+        set previous $time
+    }
+    set end [lindex $times end]
+    if {$t0 < [lindex $times 0] || $t0 + $width > $end} {
+        error "a window of [format %.4g $width] s from t0 = $t0 s does not fit in the record\
+            ([lindex $times 0] to $end s)"
+    }
+
+    # Running area at every sample, then the area between any two times by interpolation.
+    set areas [list 0.0]
+    set area 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set dt [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        set area [expr {$area + 0.5 * $dt * ([lindex $values $index] + [lindex $values $index-1])}]
+        lappend areas $area
+    }
+
+    # The mean over [t, t + width] is piecewise smooth in t, with its extremes where either
+    # edge meets a sample, so those starts are enough.
+    set starts [list $t0]
+    foreach time $times {
+        if {$time > $t0 && $time + $width <= $end} {
+            lappend starts $time
+        }
+        set start [expr {$time - $width}]
+        if {$start > $t0 && $start + $width <= $end} {
+            lappend starts $start
+        }
+    }
+    set best -inf
+    set best_start $t0
+    foreach start $starts {
+        set mean [expr {([area_at $times $values $areas [expr {$start + $width}]] \
+            - [area_at $times $values $areas $start]) / $width}]
+        if {$mean > $best} {
+            set best $mean
+            set best_start $start
+        }
+    }
+    dict create mean $best start $best_start
+}
+
+# Running area at time x, from the areas at the samples and the trapezoid up to x.
+proc measure::area_at {times values areas x} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t1 [lindex $times $low]
+    set t2 [lindex $times $high]
+    set v1 [lindex $values $low]
+    set v2 [lindex $values $high]
+    set dt [expr {$x - $t1}]
+    if {$t2 == $t1} {
+        return [lindex $areas $low]
+    }
+    set vx [expr {$v1 + ($v2 - $v1) * $dt / ($t2 - $t1)}]
+    expr {[lindex $areas $low] + 0.5 * $dt * ($v1 + $vx)}
+}
+
 # Command line
 
 proc measure::options {arguments defaults} {
@@ -499,6 +582,9 @@ proc measure::main {arguments} {
         worst {
             set defaults [list -file {} -vector 1 -name $mode]
         }
+        window {
+            set defaults {-file {} -vector 1 -width {} -t0 {} -scale 1 -name {}}
+        }
     }
     set options [options $arguments [dict merge $common $defaults]]
 
@@ -546,6 +632,23 @@ proc measure::main {arguments} {
             set index [vector_index $options [llength $vectors] $path]
             set figures [dict create [dict get $options -name] \
                 [lindex [worst $mode [lindex $vectors $index]] 0]]
+        }
+        window {
+            foreach option {-file -width -t0 -name} {
+                if {[dict get $options $option] eq ""} {
+                    error "window needs $option"
+                }
+            }
+            set path [file join $folder [dict get $options -file]]
+            set rows [read_table $path [lmap count {1 2 3 4 5 6 7 8} {expr {2 * $count}}]]
+            lassign [split_vectors $path $rows 2] times vectors
+            set index [vector_index $options [llength $vectors] $path]
+            set result [window $times [lindex $vectors $index] [number $options -width] \
+                [number $options -t0]]
+            set scale [number $options -scale]
+            set name [dict get $options -name]
+            set figures [dict create $name [expr {[dict get $result mean] * $scale}] \
+                ${name}_start_us [expr {[dict get $result start] * 1e6}]]
         }
     }
 

@@ -3,11 +3,11 @@
 .subckt legwake VDD VSS VDDL VREF EN VOUT SENSE PG
 
 * leaf cells
-xbias   VDD VSS en_hv en_hv_b ib_ea ib_pg ib_buf legwake_bias
+xbias   VDD VSS VREF en_hv en_hv_b ib_ea ib_pg ib_buf ib_lim legwake_bias
 xswitch VDD VSS VDDL EN en_hv en_hv_b ea_out gate legwake_switch
 xea     VDD VSS VREF SENSE ib_ea en_hv en_hv_b ea_out vref_ss legwake_ea
-xbuffer VDD VSS ea_out ib_buf en_hv gate legwake_buffer
-xpass   VDD VSS gate VOUT legwake_pass
+xbuffer VDD VSS ea_out ib_buf ib_lim isense en_hv en_hv_b gate legwake_buffer
+xpass   VDD VSS gate VOUT isense legwake_pass
 xpg     VDD VSS VDDL VREF vref_ss SENSE en_hv en_hv_b ib_pg PG legwake_pg
 
 * estimated wire loads
@@ -18,6 +18,8 @@ cw_en_hv_b en_hv_b VSS 60f
 cw_ib_ea   ib_ea   VSS 15f
 cw_ib_pg   ib_pg   VSS 20f
 cw_ib_buf  ib_buf  VSS 15f
+cw_ib_lim  ib_lim  VSS 15f
+cw_isense  isense  VSS 30f
 cw_ea_out  ea_out  VSS 10f
 cw_vref_ss vref_ss VSS 20f
 cw_gate    gate    VSS 40f

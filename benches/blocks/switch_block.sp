@@ -31,9 +31,32 @@ xea_sink ea_out run_bias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 cgate gate 0 10p
 xgate_sink gate run_bias 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
+* Operating point from replicas of the key devices, sized as in the schematic. Controlled sources
+* copy the cell's own node voltages onto them, so the cell carries no extra load. The extracted
+* netlist renumbers the devices, so the cell's own can't be probed by name.
+eop_vdd op_vdd 0 vdd 0 1
+eop_en op_en 0 en 0 1
+eop_shift op_shift 0 x1.shift 0 1
+eop_run op_run 0 x1.run 0 1
+eop_en_hv_b op_en_hv_b 0 en_hv_b 0 1
+eop_en_hv op_en_hv 0 en_hv 0 1
+xop_mn1 op_shift op_en 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 m=1
+xop_mi1n op_run op_shift 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+xop_mi1p op_run op_shift op_vdd op_vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+xop_mi2n op_en_hv_b op_run 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+xop_mi2p op_en_hv_b op_run op_vdd op_vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+xop_mi3n op_en_hv op_en_hv_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+xop_mi3p op_en_hv op_en_hv_b op_vdd op_vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+
 .control
 set num_threads=1
 save i(vdd) i(ven_pin) i(vlog) v(ea_out) v(en) v(en_hv) v(en_hv_b) v(gate) v(vdd) v(vddl)
+foreach device mn1 mi1n mi2n mi3n
+  save @n.xop_{$device}.nsg13_hv_nmos[vgt] @n.xop_{$device}.nsg13_hv_nmos[vds] @n.xop_{$device}.nsg13_hv_nmos[vdss]
+end
+foreach device mi1p mi2p mi3p
+  save @n.xop_{$device}.nsg13_hv_pmos[vgt] @n.xop_{$device}.nsg13_hv_pmos[vds] @n.xop_{$device}.nsg13_hv_pmos[vdss]
+end
 tran 5n 1000u 0 0.1u
 
 * supply levels from the run itself; {vdd} and {vlogic} are not expanded inside .control
@@ -122,5 +145,23 @@ echo "loss_en_hv_b_v = $&loss_en_hv_b_v"
 echo "loss_gate_mv = $&loss_gate_mv"
 echo "float_off_us = $&float_off_us"
 echo "float_en_hv_v = $&float_en_hv_v"
+
+* operating point, running; PSP gives a PMOS its vgs and vds as magnitudes, so one sign fits both
+foreach model nsg13_hv_nmos nsg13_hv_pmos
+  strcmp pmos $model nsg13_hv_pmos
+  if $pmos ne 0
+    set devices = ( mn1 mi1n mi2n mi3n )
+  else
+    set devices = ( mi1p mi2p mi3p )
+  end
+  foreach device $devices
+    let op_vov = @n.xop_{$device}.{$model}[vgt]*1e3
+    let op_margin = (@n.xop_{$device}.{$model}[vds] - @n.xop_{$device}.{$model}[vdss])*1e3
+    meas tran vov_running find op_vov at=395u
+    meas tran margin_running find op_margin at=395u
+    echo "op_{$device}_vov_mv = $&vov_running"
+    echo "op_{$device}_vdsat_margin_mv = $&margin_running"
+  end
+end
 .endc
 .end
