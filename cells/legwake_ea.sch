@@ -4,82 +4,134 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -640 0 0 {name=p3 lab=VREF}
-C {devices/ipin.sym} -400 -610 0 0 {name=p4 lab=SENSE}
-C {devices/ipin.sym} -400 -580 0 0 {name=p5 lab=ib_ea}
-C {devices/ipin.sym} -400 -550 0 0 {name=p6 lab=en_hv}
-C {devices/ipin.sym} -400 -520 0 0 {name=p7 lab=en_hv_b}
-C {devices/opin.sym} -400 -490 0 0 {name=p8 lab=ea_out}
-C {devices/opin.sym} -400 -460 0 0 {name=p9 lab=vref_ss}
-T {tail mirror} 0 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -600 0 0 {name=MT0 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 sig_type=std_logic lab=ib_ea}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=ib_ea}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {diode for the 3 uA from the bias} 60 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MT1 w=8u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 -440 0 0 {name=l6 sig_type=std_logic lab=ib_ea}
-C {devices/lab_pin.sym} 20 -410 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -440 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {tail 12 uA, four units of MT0} 60 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -280 0 0 {name=MT2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -310 0 1 {name=l9 sig_type=std_logic lab=ib_ea}
-C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 sig_type=std_logic lab=en_hv_b}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -280 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {holds the tail off in shutdown} 60 -290 0 0 0.2 0.2 {}
-T {input pair} 400 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -600 0 0 {name=M1 w=10u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -630 0 1 {name=l13 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l14 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 420 -570 0 1 {name=l15 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 420 -600 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {SENSE on the diode side, because the pass stage inverts} 460 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -440 0 0 {name=M2 w=10u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -470 0 1 {name=l17 sig_type=std_logic lab=ea_out}
-C {devices/lab_pin.sym} 380 -440 0 0 {name=l18 sig_type=std_logic lab=vref_ss}
-C {devices/lab_pin.sym} 420 -410 0 1 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 420 -440 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {equal to M1, interleaved with it} 460 -450 0 0 0.2 0.2 {}
-T {mirror load} 800 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=M3 w=0.8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -570 0 1 {name=l21 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l22 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 820 -630 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 -600 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {narrow and long, so the diode node sits near ea_out over load and corner} 860 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -440 0 0 {name=M4 w=0.8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -410 0 1 {name=l25 sig_type=std_logic lab=ea_out}
-C {devices/lab_pin.sym} 780 -440 0 0 {name=l26 sig_type=std_logic lab=diode}
-C {devices/lab_pin.sym} 820 -470 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 -440 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {equal to M3; 34 dB with the pair at 6 uA each} 860 -450 0 0 0.2 0.2 {}
-T {soft start} 1200 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -600 0 0 {name=MS1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -630 0 1 {name=l29 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1180 -600 0 0 {name=l30 sig_type=std_logic lab=en_hv}
-C {devices/lab_pin.sym} 1220 -570 0 1 {name=l31 sig_type=std_logic lab=ss_top}
-C {devices/lab_pin.sym} 1220 -600 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {opens the reference path in shutdown, so VREF carries no current} 1260 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 -440 0 0 {name=RS1 w=0.5e-6 l=270u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -470 0 1 {name=l33 sig_type=std_logic lab=ss_top}
-C {devices/lab_pin.sym} 1200 -410 0 1 {name=l34 sig_type=std_logic lab=ss_mid}
-T {1.5 Mohm in two halves} 1260 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 -280 0 0 {name=RS2 w=0.5e-6 l=270u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -310 0 1 {name=l35 sig_type=std_logic lab=ss_mid}
-C {devices/lab_pin.sym} 1200 -250 0 1 {name=l36 sig_type=std_logic lab=vref_ss}
-T {second half} 1260 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -120 0 0 {name=CS1 w=80u l=80u model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1200 -150 0 1 {name=l37 sig_type=std_logic lab=vref_ss}
-C {devices/lab_pin.sym} 1200 -90 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {about 10 pF, 15 us with RS1 and RS2} 1260 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 40 0 0 {name=MS2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 10 0 1 {name=l39 sig_type=std_logic lab=vref_ss}
-C {devices/lab_pin.sym} 1180 40 0 0 {name=l40 sig_type=std_logic lab=en_hv_b}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l41 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 1220 40 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {holds vref_ss at SENSE in shutdown, so a restart ramps from the output there} 1260 30 0 0 0.2 0.2 {}
+T {mirror load} 60 -640 0 0 0.3 0.3 {}
+T {input pair} 60 -220 0 0 0.3 0.3 {}
+T {tail mirror} -240 -10 0 0 0.3 0.3 {}
+T {soft start} 700 -640 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -300 -560 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -300 260 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 700 -500 0 0 {name=p3 lab=VREF}
+C {devices/ipin.sym} -300 -100 0 0 {name=p4 lab=SENSE}
+C {devices/ipin.sym} -300 40 0 0 {name=p5 lab=ib_ea}
+C {devices/ipin.sym} 700 -440 0 0 {name=p6 lab=en_hv}
+C {devices/ipin.sym} -300 100 0 0 {name=p7 lab=en_hv_b}
+C {devices/opin.sym} 560 -250 0 0 {name=p8 lab=ea_out}
+C {devices/opin.sym} 1100 -160 0 0 {name=p9 lab=vref_ss}
+N -300 -560 1100 -560 {}
+N -300 260 1100 260 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -400 0 1 {name=M3 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 120 -430 120 -450 {}
+N 120 -450 120 -560 {}
+N 120 -400 100 -400 {}
+N 100 -400 100 -450 {}
+N 100 -450 120 -450 {}
+N 120 -370 120 -330 {}
+N 120 -330 120 -130 {}
+N 160 -400 250 -400 {}
+N 250 -400 250 -330 {}
+N 250 -330 120 -330 {}
+C {devices/lab_wire.sym} 200 -330 0 0 {name=l1 sig_type=std_logic lab=diode}
+T {L 0.5 um, the shortest rated, for the load
+conductance that keeps the gain near 35 dB
+with the pair at L 0.6 um; W 0.3 um sets the
+diode node near ea_out over load and corner} -320 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -400 0 0 {name=M4 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 380 -430 380 -450 {}
+N 380 -450 380 -560 {}
+N 380 -400 400 -400 {}
+N 400 -400 400 -450 {}
+N 400 -450 380 -450 {}
+N 340 -400 250 -400 {}
+N 380 -370 380 -250 {}
+N 380 -250 380 -130 {}
+N 380 -250 560 -250 {}
+T {equal to M3; 35 dB at slow_cold
+with the pair at 6 uA each} 420 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=M1 w=12u l=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -300 -100 80 -100 {}
+N 120 -100 150 -100 {}
+C {devices/lab_pin.sym} 150 -100 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {SENSE on the diode side, because the pass
+stage inverts; L 0.6 um for the 3.5 V from
+gate to drain in shutdown, W 12 um keeps W/L
+and adds area for offset} -280 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 1 {name=M2 w=12u l=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 380 -100 350 -100 {}
+C {devices/lab_pin.sym} 350 -100 0 0 {name=l3 sig_type=std_logic lab=VSS}
+N 420 -100 600 -100 {}
+N 600 -100 600 -160 {}
+N 600 -160 820 -160 {}
+T {equal to M1, interleaved with it} 440 -80 0 0 0.2 0.2 {}
+N 120 -70 120 -30 {}
+N 120 -30 250 -30 {}
+N 250 -30 380 -30 {}
+N 380 -30 380 -70 {}
+N 250 -30 250 70 {}
+C {devices/lab_wire.sym} 250 20 0 0 {name=l4 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_hv_nmos.sym} 230 100 0 0 {name=MT1 w=8u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 250 130 250 160 {}
+N 250 160 250 260 {}
+N 250 100 270 100 {}
+N 270 100 270 160 {}
+N 270 160 250 160 {}
+T {tail 12 uA, four units of MT0} 290 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 100 0 1 {name=MT0 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 60 100 130 100 {}
+N 130 100 210 100 {}
+N 130 100 130 40 {}
+N 20 70 20 40 {}
+N 20 40 130 40 {}
+N 20 130 20 160 {}
+N 20 160 20 260 {}
+N 20 100 0 100 {}
+N 0 100 0 160 {}
+N 0 160 20 160 {}
+T {diode for the 3 uA
+from the bias} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 100 0 0 {name=MT2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -300 40 -160 40 {}
+N -160 40 20 40 {}
+N -160 40 -160 70 {}
+N -300 100 -200 100 {}
+N -160 130 -160 160 {}
+N -160 160 -160 260 {}
+N -160 100 -140 100 {}
+N -140 100 -140 160 {}
+N -140 160 -160 160 {}
+T {holds the tail
+off in shutdown} -280 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -440 0 0 {name=MS1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 700 -500 820 -500 {}
+N 820 -500 820 -470 {}
+N 700 -440 780 -440 {}
+N 820 -440 840 -440 {}
+C {devices/lab_pin.sym} 840 -440 0 1 {name=l5 sig_type=std_logic lab=VSS}
+T {opens the reference path in shutdown,
+so VREF carries no current} 880 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 820 -340 0 0 {name=RS1 w=0.5e-6 l=270u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 820 -410 820 -370 {}
+C {devices/lab_wire.sym} 820 -390 0 0 {name=l6 sig_type=std_logic lab=ss_top}
+T {1.5 Mohm in two halves} 880 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 820 -240 0 0 {name=RS2 w=0.5e-6 l=270u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 820 -310 820 -270 {}
+C {devices/lab_wire.sym} 820 -290 0 0 {name=l7 sig_type=std_logic lab=ss_mid}
+T {second half} 880 -250 0 0 0.2 0.2 {}
+N 820 -210 820 -160 {}
+N 820 -160 820 -130 {}
+C {sg13g2_pr/cap_cmim.sym} 820 -100 0 0 {name=CS1 w=26.65u l=26.65u model=cap_cmim spiceprefix=X m=9}
+N 820 -70 820 260 {}
+T {about 10 pF, 17 us with RS1 and RS2;
+nine units, since one MIM may
+cover at most 5625 um2} 620 -60 0 0 0.2 0.2 {}
+N 820 -160 1040 -160 {}
+N 1040 -160 1100 -160 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -40 0 0 {name=MS2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1040 -160 1040 -70 {}
+N 1040 -10 1040 20 {}
+C {devices/lab_pin.sym} 1040 20 0 1 {name=l8 sig_type=std_logic lab=SENSE}
+N 1000 -40 980 -40 {}
+C {devices/lab_pin.sym} 980 -40 0 0 {name=l9 sig_type=std_logic lab=en_hv_b}
+N 1040 -40 1060 -40 {}
+C {devices/lab_pin.sym} 1060 -40 0 1 {name=l10 sig_type=std_logic lab=VSS}
+T {holds vref_ss at SENSE in shutdown,
+so a restart ramps from the output there} 880 40 0 0 0.2 0.2 {}
