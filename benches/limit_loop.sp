@@ -10,12 +10,8 @@ xpass   vdd 0 gate vout isense_out legwake_pass
 xpg     vdd 0 vddl vref vref_ss vout en_hv en_hv_b ib_pg pg legwake_pg
 cw_en_hv   en_hv   0 60f
 cw_en_hv_b en_hv_b 0 60f
-cw_ib_ea   ib_ea   0 15f
 cw_ib_pg   ib_pg   0 20f
-cw_ib_buf  ib_buf  0 15f
-cw_ib_lim  ib_lim  0 15f
 cw_isense  isense_in 0 30f
-cw_ea_out  ea_out  0 10f
 cw_vref_ss vref_ss 0 20f
 cw_gate    gate    0 40f
 cw_sense   vout    0 30f

@@ -73,7 +73,10 @@ let check_step_vout = abs(step_vout_v - 1.2) lt 0.036
 let check_step_pg = step_pg_v gt 0.5*vlogic_level
 
 * 1 us EN-low pulse at 20 mA
+meas tran short_pulse_start_v find v(vout) at=349.9u
 meas tran short_pulse_min_v min v(vout) from=350u to=440u
+let short_pulse_droop_mv = (short_pulse_start_v - short_pulse_min_v)*1e3
+echo "short_pulse_droop_mv = $&short_pulse_droop_mv"
 meas tran short_pulse_vout_v find v(vout) at=440u
 meas tran short_pulse_pg_v find v(pg) at=440u
 let check_short_pulse_floor = short_pulse_min_v gt 1.1
@@ -81,7 +84,10 @@ let check_short_pulse_vout = abs(short_pulse_vout_v - 1.2) lt 0.036
 let check_short_pulse_pg = short_pulse_pg_v gt 0.5*vlogic_level
 
 * 5 us EN-low pulse at 20 mA
+meas tran long_pulse_start_v find v(vout) at=449.9u
 meas tran long_pulse_min_v min v(vout) from=450u to=550u
+let long_pulse_droop_mv = (long_pulse_start_v - long_pulse_min_v)*1e3
+echo "long_pulse_droop_mv = $&long_pulse_droop_mv"
 meas tran long_pulse_vout_v find v(vout) at=550u
 meas tran long_pulse_pg_v find v(pg) at=550u
 * The 20 mA load alone takes 100 mV out of the capacitor during this pulse, so the floor

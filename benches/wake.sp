@@ -55,8 +55,15 @@ meas tran pg_before_en_v max v(pg) from=0 to=10u
 let pg_held = 10u + pg_up_us*1e-6 + 1u
 meas tran pg_after_up_min_v min v(pg) from=$&pg_held to=400u
 
-* inrush from VDD while VOUT catches up with the soft start
+* inrush from VDD while VOUT catches up with the soft start: the peak here, the largest 1 us
+* mean in the post-processing step
 let supply_ma = -i(vdd)*1e3
 meas tran inrush_ma max supply_ma from=10u to=400u
+
+* end of the catch-up at the current limit: the supply falls back below 30 mA for good, to what
+* the load and the soft-start slope draw
+meas tran catchup_end_s when supply_ma=30 fall=last from=10u to=400u
+let catchup_end_us = (catchup_end_s - 10u)*1e6
+echo "catchup_end_us = $&catchup_end_us"
 .endc
 .end

@@ -88,7 +88,7 @@ N 0 100 0 160 {}
 N 0 160 20 160 {}
 T {diode for the 3 uA
 from the bias} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -180 100 0 0 {name=MT2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 100 0 0 {name=MT2 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -300 40 -160 40 {}
 N -160 40 20 40 {}
 N -160 40 -160 70 {}
@@ -98,8 +98,8 @@ N -160 160 -160 260 {}
 N -160 100 -140 100 {}
 N -140 100 -140 160 {}
 N -140 160 -160 160 {}
-T {holds the tail
-off in shutdown} -280 180 0 0 0.2 0.2 {}
+T {holds the tail off in shutdown;
+small, so its edge barely moves ib_ea} -280 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -440 0 0 {name=MS1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 700 -500 820 -500 {}
 N 820 -500 820 -470 {}

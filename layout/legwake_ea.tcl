@@ -75,7 +75,7 @@ foreach name {DT1 MT1A MT1B MT0 MT1C MT1D DT2} {
     set tail_x($name) $x
     set x [expr {$x + 3.5}]
 }
-place MT2 sg13_hv_nmos 26.5 3.0 w 1 l 1 nf 1 guard 0 m 1 viagate 0 topc 0 botc 1
+place MT2 sg13_hv_nmos 26.5 3.0 w 1 l 0.6 nf 1 guard 0 m 1 viagate 0 topc 0 botc 1
 
 # ib_ea: gate line, diode drain and MT2 drain
 hwire metal1 5.40 [expr {$tail_x(MT1A) + 1.34}] [expr {$tail_x(MT1D) + 1.34}] 0.16
@@ -95,7 +95,7 @@ hwire metal3 4.6 [expr {$tail_x(MT1A) + 0.15}] [expr {$tail_x(MT1D) + 0.15}]
 foreach name {DT1 MT1A MT1B MT0 MT1C MT1D DT2} {
     via via2 [expr {$tail_x($name) + 2.53}] 3.8
 }
-via via2 28.03 3.8
+via via2 27.63 3.8
 hwire metal3 3.8 0.15 30.0
 stack 1.15 3.8 {via1 via2}
 
@@ -104,10 +104,10 @@ rect metal1 1.15 3.16 [expr {$tail_x(DT1) + 2.63}] 5.48
 rect metal1 [expr {$tail_x(DT2) + 0.05}] 3.16 [expr {$tail_x(DT2) + 2.63}] 5.48
 
 # en_hv_b from MT2's lower gate contact
-rect metal1 27.19 2.80 27.49 3.23
-via via1 27.34 2.95
-vwire metal2 27.34 1.1 2.95
-via via2 27.34 1.1
+rect metal1 26.99 2.80 27.29 3.23
+via via1 27.14 2.95
+vwire metal2 27.14 1.1 2.95
+via via2 27.14 1.1
 
 # Pair row: dummy, M1, M2, M2, M1, dummy; M2's gate contact is at the bottom
 set pair_top {w 6 l 0.6 nf 1 guard 0 m 1 viagate 0 topc 1 botc 0}
@@ -243,7 +243,7 @@ hwire metal3 16.4 0.15 16.65
 hwire metal3 17.1 1.75 18.03
 hwire metal3 6.5 0.15 32.4
 hwire metal3 0.5 0.15 17.34
-hwire metal3 1.1 0.15 27.34
+hwire metal3 1.1 0.15 27.14
 
 # Soft-start capacitor: 3 x 3 cmim, away from the pair
 set cap_x 31.0

@@ -12,15 +12,13 @@ xpg     VDD VSS VDDL VREF vref_ss SENSE en_hv en_hv_b ib_pg PG legwake_pg
 
 * estimated wire loads
 * Metal2 at about 0.1 fF/um to the substrate, over the routes of a 200 um by 300 um floor plan.
-* A drawn cell drops the share of its own nets.
+* The routes between cells are not drawn. Nets that join only drawn cells (ib_ea, ib_buf, ib_lim,
+* ea_out) carry the wiring that those cells' extraction gives, and nets that reach the pass
+* device or the power-good comparator keep an estimate.
 cw_en_hv   en_hv   VSS 60f
 cw_en_hv_b en_hv_b VSS 60f
-cw_ib_ea   ib_ea   VSS 15f
 cw_ib_pg   ib_pg   VSS 20f
-cw_ib_buf  ib_buf  VSS 15f
-cw_ib_lim  ib_lim  VSS 15f
 cw_isense  isense  VSS 30f
-cw_ea_out  ea_out  VSS 10f
 cw_vref_ss vref_ss VSS 20f
 cw_gate    gate    VSS 40f
 cw_sense   SENSE   VSS 30f
