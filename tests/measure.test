@@ -419,6 +419,63 @@ test worst-4 {highest gate from the second vector} -body {
     dict get [figures worst max -dir $cases -file floor_down.dat -vector 2] max
 } -result 2.2
 
+# Windowed mean
+
+# Write a wrdata-style file of one vector: time value per line
+proc write_trace {name times values} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    foreach time $times value $values {
+        puts $channel [format "%.12e %.12e" $time $value]
+    }
+    close $channel
+    return $path
+}
+
+test window-1 {a 2 us pulse at 150 on 10 gives 150 over any 1 us inside it} -body {
+    set result [measure::window {0 1e-6 1e-6 3e-6 3e-6 10e-6} {10 10 150 150 10 10} 1e-6 0]
+    set start [dict get $result start]
+    list [near [dict get $result mean] 150.0 1e-9] [expr {$start >= 1e-6 && $start <= 2e-6}]
+} -result {1 1}
+
+test window-2 {the wider short pulse wins over the taller shorter one, in both orders} -body {
+    set wide_first [measure::window {0 1 1 1.5 1.5 5 5 5.2 5.2 10} {10 10 400 400 10 10 900 900 10 10} 1 0]
+    set tall_first [measure::window {0 1 1 1.2 1.2 5 5 5.5 5.5 10} {10 10 900 900 10 10 400 400 10 10} 1 0]
+    list [near [dict get $wide_first mean] 205.0 1e-9] [near [dict get $tall_first mean] 205.0 1e-9]
+} -result {1 1}
+
+test window-3 {a ramp on uneven steps: the last window holds the mean of its two ends} -body {
+    set result [measure::window {0 0.3 1.1 2.0 3.7 10} {0 0.3 1.1 2.0 3.7 10} 1 0]
+    list [near [dict get $result mean] 9.5 1e-9] [near [dict get $result start] 9.0 1e-9]
+} -result {1 1}
+
+test window-4 {a window may start between samples} -body {
+    set result [measure::window {0 4 6 10} {0 0 100 100} 2 0]
+    list [near [dict get $result mean] 100.0 1e-9] [expr {[dict get $result start] >= 6.0}]
+} -result {1 1}
+
+test window-5 {samples before t0 are left out} -body {
+    dict get [measure::window {0 1 1 2 2 10} {0 0 500 500 10 10} 1 3] mean
+} -result 10.0
+
+test window-6 {the command line scales the mean and names it} -body {
+    write_trace supply.dat {0 1e-6 1e-6 1.5e-6 1.5e-6 4e-6} {0.001 0.001 0.2 0.2 0.001 0.001}
+    set result [figures window -dir $::scratch -file supply.dat -width 1e-6 -t0 0 -scale 1e3 -name inrush_ma]
+    set start [dict get $result inrush_ma_start_us]
+    list [near [dict get $result inrush_ma] 100.5 1e-6] [expr {$start >= 0.5 && $start <= 1.0}]
+} -result {1 1}
+
+test window-7 {a window wider than the record is refused} -body {
+    write_trace short.dat {0 1e-6} {1 1}
+    refused window -dir $::scratch -file short.dat -width 2e-6 -t0 0 -name i
+} -match glob -result {*does not fit*}
+
+test window-8 {window needs a width and a name} -body {
+    list [refused window -dir $cases -file settle_rise.dat -t0 0 -name i] \
+        [refused window -dir $cases -file settle_rise.dat -t0 0 -width 1e-6]
+} -match glob -result {*-width* *-name*}
+
+
 # Bad input
 
 set commands {
@@ -426,6 +483,7 @@ set commands {
     settle {settle -t0 1e-7 -file}
     floor {floor -file}
     worst {worst min -file}
+    window {window -width 1e-7 -t0 0 -name i -file}
 }
 set bad_files {
     missing bad/missing.dat {no such file}
