@@ -2,7 +2,7 @@
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout benches characterise datasheet tests signoff test plots clean
+.PHONY: all netlist layout benches characterise crossings datasheet tests signoff test plots clean
 
 all: netlist
 
@@ -17,6 +17,9 @@ benches: netlist
 
 characterise:
 	$(TCLSH) scripts/characterise.tcl
+
+crossings: netlist layout
+	$(TCLSH) scripts/crossings.tcl
 
 datasheet: netlist
 	$(TCLSH) scripts/datasheet.tcl

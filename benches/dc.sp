@@ -17,10 +17,12 @@ cpg pg 0 1p
 bload vout 0 i=v(set)*min(1, max(v(vout), 0)/0.5)
 
 * The bias loop has a zero-current state. Start the operating point in the running one at
-* 20 mA, where the loop is stiffest, and sweep the load down from there.
+* 20 mA, where the loop is stiffest, with the current limit idle, and sweep the load down from
+* there.
 vset set 0 20m
 .nodeset v(x1.xbias.nbias)=0.8 v(x1.vref_ss)=1.2 v(vout)=1.2
 + v(x1.gate)={vdd-1.05} v(x1.ea_out)={vdd-1.9} v(x1.xbias.pbias)={vdd-0.9}
++ v(x1.xbuffer.cmp)=0 v(x1.xbuffer.cz)=0 v(x1.xbias.rlim)=1.2
 
 .control
 set num_threads=1

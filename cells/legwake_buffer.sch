@@ -4,35 +4,201 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -640 0 0 {name=p3 lab=ea_out}
-C {devices/iopin.sym} -400 -610 0 0 {name=p4 lab=ib_buf}
-C {devices/ipin.sym} -400 -580 0 0 {name=p5 lab=en_hv}
-C {devices/opin.sym} -400 -550 0 0 {name=p6 lab=gate}
-T {current source} 0 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MB0 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l1 sig_type=std_logic lab=ib_buf}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=ib_buf}
-C {devices/lab_pin.sym} 20 -630 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {diode for the 3 uA that the bias sinks} 60 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MB1 w=20u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -410 0 1 {name=l5 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} -20 -440 0 0 {name=l6 sig_type=std_logic lab=ib_buf}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -440 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {30 uA, ten units of MB0} 60 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=MB2 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l9 sig_type=std_logic lab=ib_buf}
-C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 sig_type=std_logic lab=en_hv}
-C {devices/lab_pin.sym} 20 -310 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -280 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {turns the source off in shutdown} 60 -290 0 0 0.2 0.2 {}
-T {follower} 400 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MF1 w=20u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -570 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l14 sig_type=std_logic lab=ea_out}
-C {devices/lab_pin.sym} 420 -630 0 1 {name=l15 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 420 -600 0 1 {name=l16 sig_type=std_logic lab=gate}
-T {body on source, so the level shift holds with gate voltage} 460 -610 0 0 0.2 0.2 {}
+T {current source} 0 -520 0 0 0.3 0.3 {}
+T {follower} 440 -80 0 0 0.3 0.3 {}
+T {sense} 820 -520 0 0 0.3 0.3 {}
+T {reference} 1240 -520 0 0 0.3 0.3 {}
+T {integrator and clamp} 1860 -520 0 0 0.3 0.3 {}
+T {gate boost} 2360 -520 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 400 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} -200 100 0 1 {name=p3 lab=ea_out}
+C {devices/iopin.sym} -200 -240 0 1 {name=p4 lab=ib_buf}
+C {devices/ipin.sym} 1280 150 0 0 {name=p5 lab=ib_lim}
+C {devices/ipin.sym} 760 240 0 0 {name=p6 lab=isense}
+C {devices/ipin.sym} -200 -300 0 0 {name=p7 lab=en_hv}
+C {devices/ipin.sym} 1960 250 0 0 {name=p8 lab=en_hv_b}
+C {devices/opin.sym} 620 0 0 0 {name=p9 lab=gate}
+N -200 -400 2700 -400 {}
+N -200 400 2700 400 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -300 0 0 {name=MB2 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 80 -330 80 -400 {}
+N 80 -300 100 -300 {}
+N 100 -300 100 -400 {}
+N 80 -270 80 -240 {}
+N -200 -300 40 -300 {}
+T {off in shutdown, and small
+so that its edge keeps
+ib_buf below VDD} -180 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 1 {name=MB0 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 180 -330 180 -400 {}
+N 180 -300 160 -300 {}
+N 160 -300 160 -400 {}
+N 180 -270 180 -240 {}
+N -200 -240 250 -240 {}
+N 250 -240 250 -300 {}
+T {diode for the 3 uA
+that the bias sinks} 120 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MB1 w=20u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 220 -300 280 -300 {}
+N 320 -330 320 -400 {}
+N 320 -300 340 -300 {}
+N 340 -300 340 -400 {}
+N 320 -270 320 0 {}
+T {30 uA, ten
+units of MB0} 380 -250 0 0 0.2 0.2 {}
+N 320 0 620 0 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MF1 w=20u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 520 70 520 0 {}
+N 520 100 560 100 {}
+N 560 100 560 0 {}
+N 520 130 520 400 {}
+N -200 100 480 100 {}
+T {body on source, so the
+level shift holds with
+the gate voltage} 580 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=CE w=8.2e-6 l=8.2e-6 model=cap_cmim spiceprefix=X m=1}
+N 400 220 400 100 {}
+N 400 280 400 400 {}
+T {100 fF damps the ea_out
+and gate section, 74 deg
+at 20 mA and 0.5 ohm} 200 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 300 0 1 {name=MSD w=12u l=1u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 840 330 840 400 {}
+N 840 300 820 300 {}
+N 820 300 820 400 {}
+N 840 270 840 240 {}
+N 760 240 910 240 {}
+N 910 240 910 300 {}
+N 880 300 940 300 {}
+T {sense diode,
+twelve units} 700 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 300 0 0 {name=MSC w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 980 330 980 400 {}
+N 980 300 1000 300 {}
+N 1000 300 1000 400 {}
+N 980 270 980 -270 {}
+C {devices/lab_wire.sym} 980 0 3 0 {name=l10 sig_type=std_logic lab=sp}
+T {one unit, 1/12 of
+the sense current} 1010 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 1 {name=MSP w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 980 -330 980 -400 {}
+N 980 -300 960 -300 {}
+N 960 -300 960 -400 {}
+N 980 -240 1050 -240 {}
+N 1050 -240 1050 -300 {}
+N 1020 -300 1080 -300 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MSQ w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1120 -330 1120 -400 {}
+N 1120 -300 1140 -300 {}
+N 1140 -300 1140 -400 {}
+N 1120 -270 1120 0 {}
+T {sense copy
+onto cmp} 1140 -200 0 0 0.2 0.2 {}
+N 1120 0 2180 0 {}
+C {devices/lab_wire.sym} 1700 0 0 0 {name=l1 sig_type=std_logic lab=cmp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MLD w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1280 330 1280 400 {}
+N 1280 300 1300 300 {}
+N 1300 300 1300 400 {}
+N 1240 300 1240 210 {}
+N 1280 270 1280 210 {}
+N 1280 210 1280 150 {}
+N 1240 210 1480 210 {}
+T {diode for ib_lim} 1160 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 300 0 0 {name=MLS w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1400 330 1400 400 {}
+N 1400 300 1420 300 {}
+N 1420 300 1420 400 {}
+N 1360 300 1360 210 {}
+N 1400 270 1400 0 {}
+T {3 uA against
+the sense copy} 1330 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MLA w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1520 330 1520 400 {}
+N 1520 300 1540 300 {}
+N 1540 300 1540 400 {}
+N 1480 300 1480 210 {}
+N 1520 270 1520 -210 {}
+C {devices/lab_wire.sym} 1520 -100 3 0 {name=l2 sig_type=std_logic lab=lsp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=MLP w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1520 -330 1520 -400 {}
+N 1520 -300 1540 -300 {}
+N 1540 -300 1540 -400 {}
+N 1520 -210 1520 -270 {}
+N 1480 -300 1480 -210 {}
+N 1480 -210 2380 -210 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -300 0 0 {name=MLQ w=20u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1640 -330 1640 -400 {}
+N 1640 -300 1660 -300 {}
+N 1660 -300 1660 -400 {}
+N 1600 -300 1600 -210 {}
+N 1640 -270 1640 -120 {}
+N 1640 -120 2220 -120 {}
+C {devices/lab_wire.sym} 1900 -120 0 0 {name=l3 sig_type=std_logic lab=cd}
+T {30 uA for the clamp,
+zero until ib_lim is up} 1680 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1900 100 0 0 {name=RZ w=0.5e-6 l=92e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 1900 0 1900 70 {}
+N 1900 130 1900 220 {}
+C {devices/lab_wire.sym} 1900 170 0 0 {name=l4 sig_type=std_logic lab=cz}
+T {500 kohm zero,
+and a fast first
+step of cmp} 1720 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=CC w=18.3e-6 l=18.3e-6 model=cap_cmim spiceprefix=X m=1}
+N 1900 280 1900 400 {}
+T {0.5 pF, dominant
+pole of the limit} 1720 300 0 0 0.2 0.2 {}
+N 1900 170 2060 170 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 250 0 0 {name=MRS w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2060 170 2060 220 {}
+N 2060 280 2060 400 {}
+N 2060 250 2080 250 {}
+N 2080 250 2080 400 {}
+N 1960 250 2020 250 {}
+T {clears CC in shutdown, on
+the capacitor side so that
+its edge barely moves cmp} 1960 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MCL w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2220 -120 2220 -30 {}
+N 2220 0 2240 0 {}
+N 2240 0 2240 400 {}
+N 2220 30 2220 60 {}
+C {devices/lab_pin.sym} 2220 60 0 1 {name=l5 sig_type=std_logic lab=ea_out}
+T {clamp: lifts ea_out once cmp
+passes it by a threshold} 2260 -60 0 0 0.2 0.2 {}
+N 2100 0 2100 120 {}
+N 2100 120 2360 120 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 250 0 0 {name=MGI w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2360 120 2360 250 {}
+N 2360 250 2380 250 {}
+N 2420 280 2420 400 {}
+N 2420 250 2440 250 {}
+N 2440 250 2440 400 {}
+N 2420 -270 2420 220 {}
+C {devices/lab_wire.sym} 2420 50 3 0 {name=l6 sig_type=std_logic lab=gi}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=MGL w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2380 -300 2380 -210 {}
+N 2420 -330 2420 -400 {}
+N 2420 -300 2440 -300 {}
+N 2440 -300 2440 -400 {}
+T {3 uA load, gi high
+while cmp is low} 2450 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -300 0 0 {name=MB3 w=40u l=1u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2620 -330 2620 -400 {}
+N 2620 -300 2640 -300 {}
+N 2640 -300 2640 -400 {}
+N 2580 -300 2550 -300 {}
+C {devices/lab_pin.sym} 2550 -300 0 0 {name=l7 sig_type=std_logic lab=ib_buf}
+N 2620 -270 2620 -180 {}
+C {devices/lab_wire.sym} 2620 -225 3 0 {name=l8 sig_type=std_logic lab=bx}
+T {60 uA, twenty
+units of MB0} 2680 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -150 0 0 {name=MB4 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2420 -150 2580 -150 {}
+N 2620 -150 2660 -150 {}
+N 2660 -150 2660 -400 {}
+N 2620 -120 2620 -80 {}
+C {devices/lab_pin.sym} 2620 -80 0 1 {name=l9 sig_type=std_logic lab=gate}
+T {adds it to the gate only
+while the limit acts} 2680 -140 0 0 0.2 0.2 {}

@@ -131,3 +131,84 @@ release and stands in ``signoff/pending``.
        paths in shutdown. isd_ua sums the VDD, VREF and VDDL pin currents.
      - shutdown bench, row shutdown_current at fast_hot; ea_block and pg_block benches print the
        VREF current in shutdown.
+
+Review of the first cut and of the current limit
+------------------------------------------------
+
+Release 0.1 was read as at a design review, its netlists and benches by reading and its figures by
+simulation at the three corners and at crossings (R14 to R17). The current limit was then added to
+the plan, and one reader who had no part in it read the specification and the changed plan and
+ran no simulation (R18 to R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - serious
+     - A 0.1 ohm short on VOUT at 1 mA drew 0.39 A at typical and up to 0.68 A at ff, -40 C,
+       3.6 V, for as long as it lasted, and every cold start drew the same for about 2 us,
+       because the loop only closes once the input pair conducts.
+     - A current limit: a sense finger of the pass device (1/2000), compared in legwake_buffer
+       with ib_lim, lifts ea_out through a clamp and so raises the gate.
+     - short bench, rows short_current, short_recovery, limit_low and limit_high; wake bench,
+       row wake_inrush; the crossings in the design notes.
+   * - R15
+     - serious
+     - Enable and shutdown edges pushed high-impedance nodes up to 1.2 V below ground, so some
+       devices saw 4.0 to 4.8 V.
+     - Mended at each cause, as the design failures note under "Nodes pushed below ground at the
+       enable and shutdown edges".
+     - stress bench, row stress_over_vdd at every corner.
+   * - R16
+     - minor
+     - The input pair (L 0.5 um) saw 3.5 V from gate to drain in shutdown and the level shifter's
+       pull-down 3.6 V from drain to source, above the HV NMOS rating at that length.
+     - Every HV NMOS that sees more than the VDDL level has L of 0.6 um or more: the pair is now
+       12 um by 0.6 um, the pull-down 3 um by 0.6 um.
+     - stress bench table; ea_block gain and switch_block delay rows of the drawn cells.
+   * - R17
+     - minor
+     - The schematics were typed out from device tables, so the tables were the sources and each
+       schematic was a grid that no reviewer could read as a circuit.
+     - The schematics are the sources, and the four drawn cells are wired as the circuit reads.
+     - CI's check that the generated stress bench is current; LVS of each drawn cell against its
+       schematic.
+   * - R18
+     - serious
+     - The limit's loop, with VOUT held, has only ea_out and the gate as poles and crosses far
+       above the gate pole; a high-impedance comparison node would add gain and oscillate.
+     - The comparison node cmp integrates the sense excess on 0.5 pF through 500 kohm (a zero),
+       and drives ea_out through an NMOS follower, so ea_out is low-impedance while the limit
+       acts and the loop has one dominant pole.
+     - limit_loop bench, row limit_margin with VOUT shorted and held at 0.6 V, at every corner.
+   * - R19
+     - medium
+     - At a short the follower pulls the 9 pF gate down in tens of ns, and its 30 uA lifts it
+       again at only about 3 V/us once the limit acts.
+     - While cmp is high, MB4 adds 60 uA to the gate. The current 10 us into a short is held by a
+       row; the first microsecond is printed as a peak and a width.
+     - short bench (short_peak_ma, short_over_100ma_us).
+   * - R20
+     - medium
+     - A limit made from the beta multiplier's current spreads 2.4 times over the corners.
+     - ib_lim is VREF forced across 400 kohm of rppd (plus or minus 10% at its corners).
+     - rows limit_low and limit_high with 30 mismatch samples at the ends of the window.
+   * - R21
+     - low
+     - A restart after a short EN-low pulse at 20 mA, with a limit whose reference is still
+       starting, holds the pass device below the load.
+     - The clamp draws its current from a copy of ib_lim, so the limit can act only once ib_lim
+       is up, and cmp is cleared in shutdown.
+     - system bench, short_pulse_droop_mv and long_pulse_droop_mv after the 1 us and 5 us
+       pulses, and its failure count.
+   * - R22
+     - low
+     - The wake budget added the catch-up at the limit to four time constants.
+     - The catch-up overlaps the ramp; the wake bench prints when it ends.
+     - wake bench, catchup_end_us at every corner and in the crossings.
