@@ -81,3 +81,46 @@ at one corner or another (nodes vref, en or the bias start node). Changing eithe
 of the level shifter, or the simulator's tolerances, moved the failure rather than removing it,
 so it is numerical and not a fault of the circuit. The benches drive EN with 50 ns (system,
 bias_start) or 100 ns (the others) edges, which ran at every corner.
+
+Cold-start inrush above 100 mA with the first current limit
+-----------------------------------------------------------
+
+The first cut of the current limit integrated the sense excess on 2 pF with no zero. It held a
+short at 62 to 77 mA, but at a cold start the amplifier drags ea_out and the gate down faster
+than cmp could climb to the clamp's threshold, and the largest 1 us mean of the supply current
+was 157 mA at fast_hot (wake bench, schematic, a signoff sim run of our own). Four changes, each
+measured the same way, brought it to 90 mA: 0.5 pF on cmp (117 mA with 1 pF, 95 mA with
+0.5 pF), a 500 kohm zero in series with it, which lets cmp step at once, a 60 uA gate boost
+while cmp is high (93 mA), and ib_lim set 5% lower, from 400 kohm of rppd instead of 384 kohm
+(90 mA). With the zero alone the limit loop's margin rose from about 71 to 84 degrees or more
+at the three corners; the margins of the final circuit are in the design notes.
+
+Time step too small during a slow supply ramp
+---------------------------------------------
+
+With the ib_lim amplifier in legwake_bias, the bias_start bench stopped on a too-small time step
+at 267 us of its 1 ms supply ramp (VDD near 0.88 V, below VREF), where the amplifier's diode and
+tail nodes collapse together. A 0.6 pF compensation capacitor on the amplifier's output in place
+of 0.3 pF slows that collapse, and the bench runs at every corner. The amplifier's loop has more
+margin with it.
+
+Nodes pushed below ground at the enable and shutdown edges
+----------------------------------------------------------
+
+The stress bench found nodes 0.1 to 1.4 V below ground at the enable and shutdown edges, where
+devices then saw up to 4.8 V at the 3.6 V rail (stress bench, schematic, runs of our own at
+typical). Each was traced to its cause:
+
+- The bias start node went 0.9 V below ground at enable. The 200 um long start-up PMOS had its
+  gate on en_hv_b, and the charge of its long channel pumped the start node when the gate fell.
+  With the gate grounded and a small switch on its source, its source jump at the edge did the
+  same through the channel. With the switch on the drain side, the node between the two floated
+  during the supply ramp and ngspice drove it to -11 V. The PMOS now has its gate at VSS and its
+  source at VDD, always on, which costs about 0.2 uA in shutdown (0.61 uA in all at fast_hot),
+  and 50 fF on the start node absorbs the charge of the clear switch MNSD.
+- ib_ea, ib_pg and ib_buf were pushed 0.1 to 0.14 V past the rails by the gate charge of the
+  switches that hold them in shutdown (MT2 in legwake_ea, MN1 in legwake_pg, MB2 in
+  legwake_buffer). These switches are now smaller.
+- The current limit's reset switch sat on cmp, which the 500 kohm zero isolates from its
+  capacitor, so its edge moved cmp by 0.1 V. It now clears the capacitor side.
+- The power-good comparator's second-stage outputs went about 1 V below ground at shutdown.
