@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=ib_pg}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {bias diode, 1 uA in four 1 um fingers} 60 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN1 w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l5 sig_type=std_logic lab=ib_pg}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l6 sig_type=std_logic lab=en_hv_b}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {holds the mirror off in shutdown} 60 -450 0 0 0.2 0.2 {}
+T {holds the mirror off in shutdown, small so that its release edge barely kicks ib_pg} 60 -450 0 0 0.2 0.2 {}
 T {SENSE against the tap} 400 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -600 0 0 {name=MA1 w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l9 sig_type=std_logic lab=da1}
@@ -68,12 +68,18 @@ C {devices/lab_pin.sym} 380 360 0 0 {name=l34 sig_type=std_logic lab=ib_pg}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {sink 0.25 uA} 460 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MA8 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MA8 w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 490 0 1 {name=l37 sig_type=std_logic lab=oa1}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l38 sig_type=std_logic lab=en_hv_b}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 520 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {reads as not good in shutdown and at release} 460 510 0 0 0.2 0.2 {}
+T {reads as not good in shutdown and at release, small for a small kick on oa1 at release} 460 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 680 0 0 {name=MA9 w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 650 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 680 0 0 {name=l138 sig_type=std_logic lab=en_hv_b}
+C {devices/lab_pin.sym} 420 710 0 1 {name=l139 sig_type=std_logic lab=oa2}
+C {devices/lab_pin.sym} 420 680 0 1 {name=l140 sig_type=std_logic lab=VSS}
+T {follower from en_hv_b, holds oa2 up at the shutdown edge, where MA8 swings the gate of MA6 (19 fF to its drain in saturation) and would pull oa2 below ground} 460 670 0 0 0.2 0.2 {}
 T {vref_ss against the rising tap} 800 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -600 0 0 {name=MB1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l41 sig_type=std_logic lab=db1}
@@ -112,11 +118,16 @@ C {devices/lab_pin.sym} 820 330 0 1 {name=l65 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 780 360 0 0 {name=l66 sig_type=std_logic lab=ib_pg}
 C {devices/lab_pin.sym} 820 390 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 360 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 520 0 0 {name=MB8 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 520 0 0 {name=MB8 w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 490 0 1 {name=l69 sig_type=std_logic lab=ob1}
 C {devices/lab_pin.sym} 780 520 0 0 {name=l70 sig_type=std_logic lab=en_hv_b}
 C {devices/lab_pin.sym} 820 550 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 520 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 680 0 0 {name=MB9 w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 650 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 680 0 0 {name=l142 sig_type=std_logic lab=en_hv_b}
+C {devices/lab_pin.sym} 820 710 0 1 {name=l143 sig_type=std_logic lab=ob2}
+C {devices/lab_pin.sym} 820 680 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {switched divider on VREF} 1200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -600 0 0 {name=MD1 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l73 sig_type=std_logic lab=VREF}

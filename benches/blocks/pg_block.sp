@@ -7,8 +7,10 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * enable: off until 100 us, off again at 940 us
-ven en_hv 0 pwl(0 0 100u 0 100.1u {vdd} 940u {vdd} 940.1u 0)
-venb en_hv_b 0 pwl(0 {vdd} 100u {vdd} 100.1u 0 940u 0 940.1u {vdd})
+* The edges are as fast as the level shifter's, with en_hv 2 ns behind en_hv_b at shutdown,
+* because the comparator outputs are most at risk on a fast shutdown edge.
+ven en_hv 0 pwl(0 0 100u 0 100.005u {vdd} 940.002u {vdd} 940.007u 0)
+venb en_hv_b 0 pwl(0 {vdd} 100u {vdd} 100.005u 0 940u 0 940.005u {vdd})
 iib 0 ib_pg pwl(0 0 100u 0 100.1u 1u 940u 1u 940.1u 0)
 
 * soft-started reference, ramped through the tap between 110 and 210 us
@@ -28,7 +30,7 @@ cpg pg 0 50f
 
 .control
 set num_threads=1
-save i(vdd) i(vlog) i(vref) v(pg) v(sense) v(vddl) v(vref_ss) v(x1.tap_hi)
+save i(vdd) i(vlog) i(vref) v(pg) v(sense) v(vddl) v(vref_ss) v(x1.tap_hi) v(ib_pg) v(x1.oa2) v(x1.ob2)
 tran 0.1u 1040u 0 0.2u
 
 let half = mean(v(vddl))/2
@@ -61,6 +63,11 @@ meas tran isd_log avg i(vlog) from=1000u to=1040u
 let isd_ua = -(isd_vdd + isd_ref + isd_log)*1e6
 meas tran pg_sd max v(pg) from=941u to=1040u
 
+* lowest second-stage output and bias node at the enable edges
+let stage2_low = v(x1.oa2) + (v(x1.ob2) - v(x1.oa2))*(v(x1.ob2) lt v(x1.oa2))
+meas tran stage2_min min stage2_low from=939.9u to=945u
+meas tran ib_pg_min min v(ib_pg) from=99.9u to=105u
+
 echo "pg_rise_v = $&rise_sense"
 echo "pg_fall_v = $&fall_sense"
 echo "pg_delay_us = $&pg_delay_us"
@@ -74,5 +81,7 @@ echo "iref_run_ua = $&iref_run_ua"
 echo "itotal_run_ua = $&itotal_run_ua"
 echo "isd_ua = $&isd_ua"
 echo "pg_shutdown_v = $&pg_sd"
+echo "stage2_shutdown_min_v = $&stage2_min"
+echo "ib_pg_release_min_v = $&ib_pg_min"
 .endc
 .end
