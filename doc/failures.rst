@@ -123,4 +123,11 @@ typical). Each was traced to its cause:
   legwake_buffer). These switches are now smaller.
 - The current limit's reset switch sat on cmp, which the 500 kohm zero isolates from its
   capacitor, so its edge moved cmp by 0.1 V. It now clears the capacitor side.
-- The power-good comparator's second-stage outputs went about 1 V below ground at shutdown.
+- The power-good comparator's second-stage outputs oa2 and ob2 went 1.2 to 1.5 V below ground
+  at shutdown. MA8 swings oa1 from 3.6 V to 0 V in about 3 ns, and MA6 (a 2 um by 8 um PMOS)
+  turns on into saturation, where its drain takes about 19 fF of charge per volt of gate, far
+  above its 0.4 fF overlap. oa2 had no driver at that moment (MA7 switching off, MA6 not yet
+  conducting), so about 50 fC left it whatever capacitance was added: 100 fF and 200 fF on oa2
+  still left -0.45 V and -0.24 V. A PMOS pull-up gated by en_hv came 1.5 ns too late. MA9 and
+  MB9, small NMOS followers from VDD gated by en_hv_b, the same edge that moves the gate, now
+  hold both outputs at 0 V or above, and carry no current in shutdown.
