@@ -2,7 +2,7 @@
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout benches characterise crossings datasheet tests signoff test plots clean
+.PHONY: all netlist layout benches characterise crossings datasheet tests signoff test plots layout-plots clean
 
 all: netlist
 
@@ -34,6 +34,9 @@ test: tests signoff
 
 plots:
 	$(TCLSH) scripts/plots.tcl
+
+layout-plots: layout
+	$(TCLSH) scripts/layout_plots.tcl
 
 clean:
 	$(TCLSH) scripts/clean.tcl
