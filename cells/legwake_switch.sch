@@ -21,18 +21,20 @@ N -500 -260 -20 -260 {}
 N -500 120 -20 120 {}
 N 20 -100 880 -100 {}
 C {devices/lab_wire.sym} 200 -100 0 0 {name=l1 sig_type=std_logic lab=shift}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1 w=0.5u l=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1 w=0.5u l=200u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 -290 20 -320 {}
 N 20 -260 40 -260 {}
 N 40 -260 40 -320 {}
 N 20 -230 20 -100 {}
-T {load gated by VDDL: 50 nA running,
-and it grows when VDDL is lost} 60 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -260 0 0 {name=CP1 w=3u l=3u model=cap_cmim spiceprefix=X m=1}
+T {load gated by VDDL: about 80 nA running,
+and it grows when VDDL is lost; L 200 um
+lifts the 24 fF shift node within 2 us} 60 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -260 0 0 {name=CP1 w=4u l=4u model=cap_cmim spiceprefix=X m=1}
 N 300 -290 300 -320 {}
 N 300 -230 300 -100 {}
-T {about 14 fF: shift follows a rising
-VDD, so power-up lands in shutdown} 330 -215 0 0 0.2 0.2 {}
+T {about 24 fF: shift follows a rising
+VDD, so power-up lands in shutdown,
+also against the extracted wiring} 330 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -260 0 1 {name=MPK w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 580 -290 580 -320 {}
 N 580 -260 560 -260 {}

@@ -131,3 +131,17 @@ typical). Each was traced to its cause:
   still left -0.45 V and -0.24 V. A PMOS pull-up gated by en_hv came 1.5 ns too late. MA9 and
   MB9, small NMOS followers from VDD gated by en_hv_b, the same edge that moves the gate, now
   hold both outputs at 0 V or above, and carry no current in shutdown.
+
+Extracted level shifter woke during power-up
+--------------------------------------------
+
+On the extracted switch cell the system bench's joint VDD and VDDL ramp with EN low woke the
+regulator at fast_hot (VOUT to 0.47 V, PG high; signoff run of 2026-12-25). The schematic did
+not. During the ramp the shift node fell to -0.2 V where the schematic kept it with VDD: the
+extraction adds about 6 fF of wiring from shift to ground, and it names the 300 um load's
+terminals the other way round, which changes how the model splits that long channel's charge.
+CP1 of 14 fF no longer held shift up. 19 fF still failed at fast_hot, and 24 fF passed there
+but slowed the shutdown edge so far that PG stayed high more than 2 us after EN fell at
+slow_cold. CP1 is now 24 fF and the load MP1 200 um long instead of 300 um, so it lifts shift
+1.5 times faster at shutdown. The running current of the cell rises to 0.17 uA at slow_cold and
+3.6 V, within the plan's 0.2 uA.

@@ -104,7 +104,7 @@ set link_y 9.6
 set run_y 10.2
 
 # level shifter
-place mp1 sg13_hv_pmos 153.5 $mp1_y bottom w 0.5 l 300 nf 1
+place mp1 sg13_hv_pmos 103.5 $mp1_y bottom w 0.5 l 200 nf 1
 place mnk sg13_hv_nmos 53.4 $mnk_y bottom w 0.5 l 100 nf 1
 place mn1 sg13_hv_nmos 6.5 $vss_y bottom w 3 l 0.6 nf 1
 place mpk sg13_hv_pmos 23.0 $vdd_y top w 0.5 l 20 nf 1
@@ -128,7 +128,7 @@ place mpg sg13_hv_pmos 59.5 $vdd_y top w 4 l 0.5 nf 2
 
 # power-up capacitor, 3 um square
 box 0 0 0 0
-magic::gencell sg13g2::cap_cmim cp1 w 3 l 3
+magic::gencell sg13g2::cap_cmim cp1 w 4 l 4
 lassign [terminal cp1 C1] x y
 nudge cp1 [expr {7.6 - $x}] [expr {12.9 - $y}]
 
