@@ -46,6 +46,29 @@ foreach path [lsort [glob [file join $root build xschem *.spice]]] {
     }
 }
 
+# Nets that join only resistors, such as the middle of a chain, are merged away when a drawn
+# cell's extraction merges the chain, so the stress of a chain is taken between its ends.
+set chain_nets {}
+dict for {cell list} $devices {
+    set counts {}
+    set resistor_only {}
+    foreach device $list {
+        lassign $device name pins nets type
+        foreach net $nets {
+            dict incr counts $net
+            if {$type in {rhigh rppd}} {
+                dict incr resistor_only $net
+            }
+        }
+    }
+    set ports [dict get $cells $cell]
+    dict for {net count} $resistor_only {
+        if {$count == [dict get $counts $net] && $net ni $ports} {
+            lappend chain_nets $cell/$net
+        }
+    }
+}
+
 # top level: ports and cell instances
 set top_ports {}
 set instances {}
@@ -94,6 +117,9 @@ foreach {instance nets cell} $instances {
         lassign $device name pins cell_nets type size
         set terminals {}
         foreach pin $pins net $cell_nets {
+            if {"$cell/$net" in $chain_nets} {
+                continue
+            }
             set net [bench_net $instance $nets $cell $net]
             dict set terminals $pin $net
             if {$net ne "0" && [lsearch -exact $saved $net] < 0} {
@@ -111,8 +137,8 @@ foreach {instance nets cell} $instances {
         }
         set pairs {}
         set seen {}
-        foreach a $pins {
-            foreach b $pins {
+        foreach a [dict keys $terminals] {
+            foreach b [dict keys $terminals] {
                 set key [lsort [list [dict get $terminals $a] [dict get $terminals $b]]]
                 if {[lindex $key 0] ne [lindex $key 1] && $key ni $seen} {
                     lappend seen $key

@@ -77,10 +77,10 @@ and in shutdown. Its gate and source
 never switch, because a long channel
 switched at an edge pumped start
 0.9 V below ground} 880 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -400 2 0 {name=CS w=5.8e-6 l=5.8e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 2 0 {name=CS w=8.2e-6 l=8.2e-6 model=cap_cmim spiceprefix=X m=1}
 N 900 -370 900 -340 {}
 N 900 -430 900 -800 {}
-T {50 fF takes the charge
+T {100 fF takes the charge
 of MNSD's edge} 920 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -280 0 0 {name=MNK w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 780 -280 780 -380 {}
@@ -103,7 +103,7 @@ N 560 -480 560 400 {}
 T {kicks current into
 MN1 from the
 PMOS diode} 380 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 -280 0 1 {name=MNSD w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -280 0 1 {name=MNSD w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -280 0 1 {name=l8 sig_type=std_logic lab=en_hv_b}
 N 960 -340 960 -310 {}
 N 960 -250 960 400 {}

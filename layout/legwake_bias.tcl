@@ -211,17 +211,19 @@ tap_bar hvpsd hvpsc [expr {$right - 0.3}] [expr {$vss_bottom - 0.15}] $right [ex
 # Start-up NMOS: MNEN, MNK, MNSD, MNS
 transistor MNEN nmos 4.5 $nrow 0.5 0.6 top viasrc 0
 transistor MNK nmos 6.7 $nrow 2 1 top
-transistor MNSD nmos 8.9 $nrow 0.5 1 top viasrc 0
+transistor MNSD nmos 8.9 $nrow 0.5 0.6 top viasrc 0
 transistor MNS nmos 11.1 $nrow 1 1 top
 foreach name {MNEN MNK MNSD} {
     to_tap $name right $vss_bottom
 }
 to_track MNEN left $nbias_y
 gate_to_track MNEN $enb_y
+via via3 [gate_x MNEN] $enb_y 0.4
 to_track MNK left $start_y
 gate_to_track MNK $nbias_y
 to_track MNSD left $start_y
 gate_to_track MNSD $enb_y
+via via3 [gate_x MNSD] $enb_y 0.4
 to_track MNS left $pbias_y
 to_track MNS right $nbias_y
 gate_to_track MNS $start_y
@@ -286,6 +288,7 @@ to_track MLB right $lo_y
 gate_to_track MLB $rlim_y
 to_track MLS left $lo_y
 gate_to_track MLS $enb_y
+via via3 [gate_x MLS] $enb_y 0.4
 to_track MLF left $lp_y
 via via2 [strip MLF right] $rlim_y
 gate_to_track MLF $lo_y
@@ -297,7 +300,10 @@ via via2 $rl1_right $rlim_y
 
 # NMOS tracks
 hwire metal3 $start_y 1.4 [gate_x MNS]
-hwire metal3 $enb_y 2.0 [gate_x MLS]
+# en_hv_b and en_hv run on metal4, clear of the bias tracks: on metal3 beside nbias and pbias
+# their edges pushed those nodes 0.1 V past the rails at enable. en_hv drops to metal3 where
+# the bias verticals cross.
+hwire metal4 $enb_y 2.0 [gate_x MLS]
 hwire metal3 $nbias_y [strip MNEN left] [gate_x MLT]
 hwire metal3 $pbias_y [strip MNS left] [strip MN2D left]
 hwire metal3 $degen_y $r1_left [strip MN2D right]
@@ -331,6 +337,7 @@ via via2 [strip MPS left] $start_y
 to_tap MPEN right $vdd_top
 to_track MPEN left $pbias_top
 gate_to_track MPEN $en_top
+via via3 [gate_x MPEN] $en_top 0.4
 
 # Core PMOS: MP1, MP2, MPEA and MPPG fingers interleaved for a common centroid, dummies at the
 # ends. Every left strip is a drain, every right strip a source.
@@ -396,7 +403,16 @@ vwire metal2 99.5 $y $en_top 0.2
 via via2 99.5 $en_top
 
 # tracks above the n-well
-hwire metal3 $en_top [gate_x MPEN] 99.5
+hwire metal4 $en_top [gate_x MPEN] 12.4
+via via3 12.4 $en_top 0.4
+hwire metal3 $en_top 12.4 14.3
+via via3 14.3 $en_top 0.4
+hwire metal4 $en_top 14.3 61.8
+via via3 61.8 $en_top 0.4
+hwire metal3 $en_top 61.8 64.6
+via via3 64.6 $en_top 0.4
+hwire metal4 $en_top 64.6 99.5
+via via3 99.5 $en_top 0.4
 hwire metal3 $pbias_top [strip MPEN left] [strip MP2C left]
 hwire metal3 $nbias_top 13.7 [strip MP1C left]
 hwire metal3 $ea_top [strip MPEAA left] [strip MPEAC left]
@@ -426,12 +442,12 @@ rect metal5 101.4 [expr {$lo_y - 0.2}] 103.8 [expr {$centre_y + 0.5}]
 rect via5 102.7 [expr {$centre_y - 0.31}] 103.32 [expr {$centre_y + 0.31}]
 stack 101.9 $lo_y {via3 via4} 0.4
 
-# CS: 5.8 um square cmim over the left end of the PMOS rows, bottom plate to the VDD tap bar, top
+# CS: 8.2 um square cmim over the left end of the PMOS rows, bottom plate to the VDD tap bar, top
 # plate through a TopMetal1 tab and a metal5 island to a metal4 drop onto the start track
 set cs_x 3.5
 set cs_y 19.6
-place CS cap_cmim $cs_x $cs_y w 5.8 l 5.8 m 1
-set cs_centre [expr {$cs_y + 3.5}]
+place CS cap_cmim $cs_x $cs_y w 8.2 l 8.2 m 1
+set cs_centre [expr {$cs_y + 4.7}]
 stack 4.5 $vdd_top {via1 via2 via3 via4} 0.4
 rect metal6 0.6 [expr {$cs_centre - 0.82}] [expr {$cs_x + 1.0}] [expr {$cs_centre + 0.82}]
 rect metal5 0.9 [expr {$cs_centre - 0.6}] 1.9 [expr {$cs_centre + 0.6}]
@@ -453,8 +469,8 @@ foreach name [array names device] {
 port_label VDD metal1 1.35 24.0
 port_label VSS metal1 1.15 10.0
 port_label VREF metal3 71.0 $vref_y
-port_label en_hv metal3 [gate_x MPEN] $en_top
-port_label en_hv_b metal3 2.0 $enb_y
+port_label en_hv metal4 [gate_x MPEN] $en_top
+port_label en_hv_b metal4 2.0 $enb_y
 port_label ib_ea metal3 [strip MPEAA left] $ea_top
 port_label ib_pg metal3 30.8 $pg_top
 port_label ib_buf metal3 53.8 $buf_y
