@@ -223,3 +223,9 @@ C {devices/lab_pin.sym} 2420 -470 0 1 {name=l133 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 2380 -440 0 0 {name=l134 sig_type=std_logic lab=good_b}
 C {devices/lab_pin.sym} 2420 -410 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 -440 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2400 -280 0 0 {name=CN2 w=3.6e-6 l=3.6e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2400 -310 0 1 {name=l201 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 2400 -250 0 1 {name=l202 sig_type=std_logic lab=VSS}
+T {20 fF holds the NOR stack's middle node
+below VDD while the supply ramps; left
+alone it floated 0.1 V above VDD} 2460 -290 0 0 0.2 0.2 {}

@@ -117,7 +117,8 @@ typical). Each was traced to its cause:
   same through the channel. With the switch on the drain side, the node between the two floated
   during the supply ramp and ngspice drove it to -11 V. The PMOS now has its gate at VSS and its
   source at VDD, always on, which costs about 0.2 uA in shutdown (0.61 uA in all at fast_hot),
-  and 50 fF on the start node absorbs the charge of the clear switch MNSD.
+  and 100 fF on the start node absorbs the charge of the clear switch MNSD, now 0.5 um by
+  0.6 um.
 - ib_ea, ib_pg and ib_buf were pushed 0.1 to 0.14 V past the rails by the gate charge of the
   switches that hold them in shutdown (MT2 in legwake_ea, MN1 in legwake_pg, MB2 in
   legwake_buffer). These switches are now smaller.
@@ -131,6 +132,16 @@ typical). Each was traced to its cause:
   still left -0.45 V and -0.24 V. A PMOS pull-up gated by en_hv came 1.5 ns too late. MA9 and
   MB9, small NMOS followers from VDD gated by en_hv_b, the same edge that moves the gate, now
   hold both outputs at 0 V or above, and carry no current in shutdown.
+- On the extracted bias cell, pbias, nbias and the amplifier's diode node ld rose or fell 0.1 to
+  0.12 V past the rails at enable, which the schematic did not show. The extraction gave 4.7 fF
+  from en_hv to pbias and 7.9 fF from en_hv_b to nbias: the enable lines ran on metal3 beside
+  those tracks, and at enable the bias nodes are still high-impedance. The enable lines now run
+  on metal4, dropping to metal3 only where the bias verticals cross, and the run's largest
+  excess fell from 226 mV to 109 mV (stress bench, extracted, signoff sim runs of our own).
+- The node between ML2 and ML3 in the power-good NOR floats in shutdown, and the supply ramp left
+  it 0.106 V above VDD at slow_cold. A PMOS that tied it to VDD in shutdown made it worse, since
+  its own turn-off at enable pushed the node to 0.15 V above VDD. 20 fF from the node to VSS keeps
+  it below VDD through the ramp.
 
 Extracted level shifter woke during power-up
 --------------------------------------------
