@@ -63,7 +63,7 @@ N 400 280 400 400 {}
 T {100 fF damps the ea_out
 and gate section, 74 deg
 at 20 mA and 0.5 ohm} 200 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 860 300 0 1 {name=MSD w=12u l=1u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 300 0 1 {name=MSD w=12u l=2u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 840 330 840 400 {}
 N 840 300 820 300 {}
 N 820 300 820 400 {}
@@ -71,15 +71,15 @@ N 840 270 840 240 {}
 N 760 240 910 240 {}
 N 910 240 910 300 {}
 N 880 300 940 300 {}
-T {sense diode,
-twelve units} 700 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 300 0 0 {name=MSC w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense diode, six 2 um by 2 um units;
+large units for the limit's matching} 700 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 300 0 0 {name=MSC w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 980 330 980 400 {}
 N 980 300 1000 300 {}
 N 1000 300 1000 400 {}
 N 980 270 980 -270 {}
 C {devices/lab_wire.sym} 980 0 3 0 {name=l10 sig_type=std_logic lab=sp}
-T {one unit, 1/12 of
+T {one unit, 1/6 of
 the sense current} 1010 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 1 {name=MSP w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 980 -330 980 -400 {}
@@ -97,7 +97,7 @@ T {sense copy
 onto cmp} 1140 -200 0 0 0.2 0.2 {}
 N 1120 0 2180 0 {}
 C {devices/lab_wire.sym} 1700 0 0 0 {name=l1 sig_type=std_logic lab=cmp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MLD w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MLD w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1280 330 1280 400 {}
 N 1280 300 1300 300 {}
 N 1300 300 1300 400 {}
@@ -106,15 +106,15 @@ N 1280 270 1280 210 {}
 N 1280 210 1280 150 {}
 N 1240 210 1480 210 {}
 T {diode for ib_lim} 1160 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 300 0 0 {name=MLS w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 300 0 0 {name=MLS w=4u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1400 330 1400 400 {}
 N 1400 300 1420 300 {}
 N 1420 300 1420 400 {}
 N 1360 300 1360 210 {}
 N 1400 270 1400 0 {}
-T {3 uA against
+T {two units, 6 uA against
 the sense copy} 1330 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MLA w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MLA w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1520 330 1520 400 {}
 N 1520 300 1540 300 {}
 N 1540 300 1540 400 {}
@@ -138,11 +138,11 @@ N 1640 -120 2220 -120 {}
 C {devices/lab_wire.sym} 1900 -120 0 0 {name=l3 sig_type=std_logic lab=cd}
 T {30 uA for the clamp,
 zero until ib_lim is up} 1680 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1900 100 0 0 {name=RZ w=0.5e-6 l=92e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1900 100 0 0 {name=RZ w=0.5e-6 l=46e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1900 0 1900 70 {}
 N 1900 130 1900 220 {}
 C {devices/lab_wire.sym} 1900 170 0 0 {name=l4 sig_type=std_logic lab=cz}
-T {500 kohm zero,
+T {250 kohm zero,
 and a fast first
 step of cmp} 1720 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=CC w=18.3e-6 l=18.3e-6 model=cap_cmim spiceprefix=X m=1}

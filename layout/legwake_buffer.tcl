@@ -192,19 +192,19 @@ set pmos_end $x
 
 # NMOS: the sense diode halves around its copy MSC, then the reference mirror around MLD
 set x 13.0
-foreach {name w nf gap} {
-    MSDA 1 6 0.8
-    MSC 1 1 0.8
-    MSDB 1 6 1.5
-    MLA 1 1 0.8
-    MLD 1 1 0.8
-    MLS 1 1 1.5
-    MGI 1 1 1.5
-    MCL 4 1 1.5
-    MRS 0.5 1 0
+foreach {name w l nf gap} {
+    MSDA 2 2 3 0.8
+    MSC 2 2 1 0.8
+    MSDB 2 2 3 1.5
+    MLA 2 2 1 0.8
+    MLD 2 2 1 0.8
+    MLS 2 2 2 1.5
+    MGI 1 1 1 1.5
+    MCL 4 1 1 1.5
+    MRS 0.5 1 1 0
 } {
-    set aw [expr {$nf * 1.38 + 0.3}]
-    place $name sg13_hv_nmos [expr {$x + $aw / 2.0}] $nmos_y $w 1 $nf
+    set aw [expr {$nf * ($l + 0.38) + 0.3}]
+    place $name sg13_hv_nmos [expr {$x + $aw / 2.0}] $nmos_y $w $l $nf
     set x [expr {$x + $aw + $gap}]
 }
 set nmos_end $x
@@ -262,9 +262,9 @@ tap hvnsd hvnsc [expr {$well_left + 0.67}] [expr {$pmos_end - 0.05}] $vdd_y
 hwire metal3 $vdd_y [expr {$well_left + 0.67}] [expr {$pmos_end - 0.05}] 0.6
 tap hvpsd hvpsc 12.5 [expr {$nmos_end + 0.5}] $vss_y
 
-# Passives at the right: RZ as four 23 um rhigh bars in series, then CC
+# Passives at the right: RZ as two 23 um rhigh bars in series, then CC
 set bar_y 12.4
-set bar_x {91.5 92.9 94.3 95.7}
+set bar_x {91.5 92.9}
 set head [expr {23 / 2.0 + 0.24}]
 set k 0
 foreach bx $bar_x {
@@ -280,10 +280,8 @@ foreach bx $bar_x {
 set top [expr {$bar_y + $head}]
 set bottom [expr {$bar_y - $head}]
 hwire metal1 $bottom [lindex $bar_x 0] [lindex $bar_x 1] 0.29
-hwire metal1 $top [lindex $bar_x 1] [lindex $bar_x 2] 0.29
-hwire metal1 $bottom [lindex $bar_x 2] [lindex $bar_x 3] 0.29
 drop [lindex $bar_x 0] $top cmp
-drop [lindex $bar_x 3] $top cz
+drop [lindex $bar_x 1] $top cz
 
 # capacitors: top plates reach their tracks through TopMetal1, bottom plates the VSS rail
 proc capacitor {name side x y} {
@@ -316,7 +314,7 @@ land ea_out $ce_land
 ground 57.7 1.6
 
 capacitor CC 18.3 97.5 1.6
-set cc_land [lindex $bar_x 3]
+set cc_land [lindex $bar_x 1]
 set cz_y [dict get $track_y cz]
 rect metal6 [expr {$cc_land - 0.7}] [expr {$cz_y - 1.0}] 98.8 [expr {$cz_y + 1.0}]
 landing $cc_land $cz_y
