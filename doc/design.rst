@@ -4,7 +4,13 @@ Design notes
 Legwake regulates VOUT to VREF (1.2 V) with output-pole compensation. The off-chip 1 uF sets
 the dominant pole, the error amplifier's gain is held near 34 dB, and every other pole stays
 above the loop's crossing. A PMOS source follower drives the 4000 um pass gate, so the
-amplifier's output sees only the follower's gate.
+amplifier's output sees only the follower's gate. A narrow finger of the pass device senses its
+current, and the buffer turns the excess over about 70 mA into a lift of the amplifier's output.
+
+The figures below come from the sign-off run of 2026-12-25 (``make signoff``, the run behind the
+README's table) unless a paragraph names another run. In that run the four drawn cells are
+simulated from their extracted layouts and the pass device and power-good comparator from their
+schematics.
 
 Blocks
 ------
@@ -16,32 +22,39 @@ Blocks
      - Contents
      - Current (typical)
    * - legwake_bias
-     - Beta multiplier, HV NMOS 1:4 with an rppd source resistor (about 30 kohm), long-PMOS
-       start-up, enable switches that force the zero-current state, outputs ib_ea (3 uA),
-       ib_pg (1 uA) and ib_buf (3 uA sunk)
-     - 6 uA core, 7 uA out
+     - Beta multiplier, HV NMOS 1:4 with an rppd source resistor (about 30 kohm), a 200 um
+       long start-up PMOS that is always on, enable switches that force the zero-current state,
+       outputs ib_ea (3 uA), ib_pg (1 uA) and ib_buf (3 uA sunk). Beside it, ib_lim: a small
+       amplifier forces VREF across 210 kohm of rppd, and the 5.7 uA is halved to 2.9 uA out
+     - 6 uA core, 7 uA out, 7 uA for ib_lim
    * - legwake_ea
-     - Five-transistor OTA, 12 uA tail, NMOS pair 10 um by 0.5 um, PMOS mirror 0.8 um by 1 um;
-       soft start of 3 Mohm rhigh and 10 pF cmim from VREF through a series switch; vref_ss
-       held at SENSE in shutdown
+     - Five-transistor OTA, 12 uA tail, NMOS pair 12 um by 0.6 um, PMOS mirror 0.3 um by
+       0.5 um; soft start of 3 Mohm rhigh and 10 pF cmim from VREF through a series switch;
+       vref_ss held at SENSE in shutdown
      - 12 uA
    * - legwake_buffer
-     - PMOS follower (body on source) with a 30 uA PMOS source, ten units of a diode fed from
-       ib_buf
-     - 33 uA
+     - PMOS follower (body on source) with a 30 uA PMOS source; the current limit: sense diode,
+       copy, comparison node cmp with 0.5 pF and a 250 kohm zero, NMOS clamp onto ea_out, and
+       a 60 uA gate boost while the limit acts
+     - 33 uA, plus the sense copy
    * - legwake_switch
-     - Level shifter from VDDL to VDD: an NMOS pull-down on EN against a 300 um long PMOS
-       load gated by VDDL, a keeper on in shutdown only, a weak pull-down on EN, a 14 fF
-       capacitor that lands power-up in shutdown, two inverters to en_hv_b and en_hv, and PMOS
-       pull-ups on ea_out and gate
-     - 0.12 uA running, none in shutdown
+     - Level shifter from VDDL to VDD: an NMOS pull-down on EN against a 200 um long PMOS load
+       gated by VDDL, a keeper on in shutdown only, a weak pull-down on EN, a 24 fF capacitor
+       that lands power-up in shutdown, two inverters to en_hv_b and en_hv, and PMOS pull-ups
+       on ea_out and gate
+     - 0.17 uA running at most, none in shutdown
    * - legwake_pass
-     - sg13_hv PMOS, W = 4000 um, L = 0.5 um (200 fingers), and a 240 kohm rhigh bleed
+     - sg13_hv PMOS, W = 4000 um, L = 0.5 um (200 fingers of 20 um), a sense finger of 2 um
+       (1/2000) with the same gate, source and L, and a 240 kohm rhigh bleed
      - 5 uA bleed
    * - legwake_pg
      - Two comparators on VDD (SENSE against a switched rhigh divider on VREF with
        hysteresis, and vref_ss against the rising tap), a NOR and an output inverter on VDDL
      - about 2.5 uA
+
+The quiescent current at typical is 73.5 uA (idle bench), against 60.9 uA in release 0.1. The
+difference is ib_lim with its amplifier and its mirror into the buffer (about 10 uA), and the
+start-up pull-up.
 
 Pass device
 -----------
@@ -77,28 +90,266 @@ finger of sg13_hv_pmos at each length: off-current with gate and source at VDD a
 
 The plan allows the pass device at most 1.1 V of gate drive at 20 mA, slow, 125 C and 2.7 V,
 to keep 300 mV above the buffer's floor. At L = 0.5 um, 4000 um carries 20 mA at about 1.0 V
-(5 uA/um) and leaks about 0.38 uA at fast_hot, well inside the 1.2 uA that the shutdown budget
-gives it. A longer L would leak less per um but needs more width for the same drive, and at
-L = 1 um the 20 mA would need almost 7000 um at 1.1 V. So W = 4000 um and L = 0.5 um were
-chosen, and the levers that the plan lists (longer L, a lower buffer floor, a series switch)
-were not needed.
+(5 uA/um) and leaks about 0.38 uA at fast_hot. A longer L would leak less per um but needs more
+width for the same drive, so W = 4000 um and L = 0.5 um were kept.
+
+Current limit
+-------------
+
+The sense finger carries 1/2000 of the pass current into the diode MSD in legwake_buffer. MSC
+copies a sixth of it, and MSP and MSQ mirror that onto cmp, where MLS sinks twice ib_lim
+(5.8 uA). While the pass current is below 2000 x 6 x 5.8 uA, about 70 mA, cmp sits at ground
+and the limit draws only the sense current. Above it the excess charges the 0.5 pF on cmp
+through 250 kohm, and the NMOS follower MCL lifts ea_out, so the follower raises the gate until
+the pass current is back at the limit. MCL draws its current from MLQ, a copy of ib_lim, so the
+limit can act only once ib_lim is up. While cmp is above a threshold, MB4 adds 60 uA to lift the
+9 pF gate faster. Note that MGI turns this boost on at about 85% of the limit, a little before
+the clamp trips.
+
+In a short or a cold start the main loop is saturated and the limit is a loop of its own:
+gate, sense finger, cmp and clamp. ea_out is low-impedance while MCL conducts, so cmp is the
+dominant pole and the gate (9 pF against the follower) the next one. The zero of the 250 kohm
+keeps the loop gain above it near 2, below the gate pole. The limit_loop bench breaks the loop
+at isense with a Tian probe.
+
+.. list-table:: The limit over the corners (sign-off run; short and limit_loop benches)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Supply current 10 us into the short
+     - 67.1 mA
+     - 60.3 mA
+     - 74.2 mA
+   * - Limit loop margin, VOUT shorted
+     - 82.6 deg
+     - 61.1 deg
+     - 103.4 deg
+   * - Largest 1 us mean at wake-up, 10 mohm
+     - 76.1 mA
+     - 65.5 mA
+     - 84.3 mA
+   * - End of the catch-up after enable
+     - 20.9 us
+     - 33.6 us
+     - 17.6 us
+
+With 30 mismatch samples the short current spans 50.7 mA (mean less three sigma, ss, 125 C,
+2.7 V) to 88.6 mA (mean plus three sigma, ff, -40 C, 3.6 V), the two ends of the window in the
+crossings below. The drive row, which sees the limit at slow, 125 C and 2.7 V, keeps 325 mV.
+
+Enable and shutdown edges
+-------------------------
+
+The en_hv and en_hv_b edges take about 1 ns. At that moment the bias nodes, the start node and
+the comparators' outputs are still high-impedance, so every switch and wire that the edges touch
+can push them past the rails. The stress bench prints, for every device, the largest voltage
+between any two terminals over power-up, wake, a load step and shutdown at 3.6 V, and the row
+stress_over_vdd holds the largest of them at 100 mV over VDD or less. The sign-off run gives 87,
+82 and 91 mV at typical, slow_cold and fast_hot. The causes found and mended on the way are in
+the design failures.
 
 Amplifier balance
 -----------------
 
 The plan keeps the diode node of the mirror and ea_out within about 0.5 V of each other over
 corners and loads, because their difference sets the systematic offset of a five-transistor
-amplifier. The dc bench prints that difference. In the sign-off run of 2026-12-25 (mean of 30
-samples, schematic) it spans -511 to +83 mV at typical, -728 to -198 mV at slow_cold and -174 to
-+556 mV at fast_hot, from 20 mA to no load. The slow_cold and fast_hot ends are slightly wider
-than the plan's 0.5 V, and the output rows still hold with 9 mV (output_low, slow_cold) and
-12 mV (output_high, fast_hot) to spare.
+amplifier. The L of 0.6 um that the rating asks of the input pair raised the gain by 2.2 dB. A
+shorter mirror (0.3 um by 0.5 um) won back about 1 dB, so ea_block gives 35.3, 35.0 and 35.1 dB
+at typical, slow_cold and fast_hot on the extracted cell, 1 dB over the plan's 34 dB. The phase
+margin of the main loop is 64.0 deg at its worst (typical, 20 mA, 10 mohm), helped by 100 fF on
+ea_out in legwake_buffer. The output rows hold with 7.1 mV (output_low, slow_cold) and 10.1 mV
+(output_high, fast_hot) to spare.
+
+Layout
+------
+
+Each drawn cell is one Magic script in ``layout/`` that places the kit's device generators and
+draws its own wires (``make layout``). ``make layout-plots`` writes the pictures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+   * - legwake_ea
+     - 115.8 um by 88.6 um, 70% of it the soft-start cmim (3 by 3 units)
+     - pair as dummy, M1, M2, M2, M1, dummy; tail units around their diode with end dummies;
+       mirror side by side between dummies; the 18 rhigh bars and the cmim away from the pair
+   * - legwake_bias
+     - 206.7 um by 28.8 um, set by the 200 um start-up PMOS and the 202 um rppd bars
+     - core NMOS as MN2, MN2, MN1, MN2, MN2 with dummies; the PMOS mirror's ten fingers
+       interleaved for a common centroid; the ib_lim pair and mirrors between dummies
+   * - legwake_buffer
+     - 116.1 um by 24.2 um
+     - MB3, MB1 halves around MB0; the sense diode's halves around its copy; the reference
+       sink around its diode
+   * - legwake_switch
+     - 305.1 um by 21.4 um
+     - every device in its own guard ring
+
+.. figure:: plots/layout_legwake_ea.png
+
+   legwake_ea.
+
+.. figure:: plots/layout_legwake_bias.png
+
+   legwake_bias.
+
+.. figure:: plots/layout_legwake_buffer.png
+
+   legwake_buffer.
+
+.. figure:: plots/layout_legwake_switch.png
+
+   legwake_switch.
+
+Every cell passes the kit's DRC and LVS in its own configuration of kind analog
+(``signoff/legwake_ea.toml`` and the others), with one row of the cell's block bench on its
+extracted netlist. Our own script ``scripts/kit_rules.tcl`` measures LU.b and the wide-line
+spacing rules on the four GDS files, and finds no violation.
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+Each block bench prints the overdrive (VGS less VTH, positive when on) and VDS less VDSAT
+(positive when saturated) of its key devices, in mV, on the extracted cell. The table gives
+typical and the corner with the least VDS margin. The switch's inverters are rail-to-rail and
+are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Overdrive, typical
+     - VDS - VDSAT, typical
+     - Least VDS - VDSAT (corner)
+   * - EA M1, M2
+     - 38
+     - 1427
+     - 868 (slow_cold)
+   * - EA M3, M4
+     - 705
+     - 837
+     - 694 (fast_hot)
+   * - EA MT1
+     - 252
+     - 211
+     - 153 (slow_cold)
+   * - Bias MN1
+     - 180
+     - 562
+     - 431 (fast_hot)
+   * - Bias MN2
+     - 64
+     - 2175
+     - 1553 (slow_cold)
+   * - Bias MP2
+     - 217
+     - 697
+     - 557 (fast_hot)
+   * - Bias MLA, MLB
+     - 10
+     - 1672
+     - 1294 (slow_cold)
+   * - Bias MLF
+     - 164
+     - 824
+     - 198 (slow_cold)
+   * - Buffer MF1
+     - 182
+     - 2121
+     - 1688 (slow_cold)
+   * - Buffer MB1
+     - 274
+     - 760
+     - 644 (slow_cold)
+   * - Buffer MSD (at the trip point)
+     - 367
+     - 661
+     - 533 (fast_hot)
+   * - Buffer MSC (at the trip point)
+     - 370
+     - 1911
+     - 1266 (slow_cold)
+   * - Buffer MLS (at the trip point)
+     - 257
+     - 2364
+     - 1802 (slow_cold)
+   * - Buffer MCL (at the trip point)
+     - 45
+     - 1576
+     - 1553 (fast_hot)
+
+The buffer's sense and reference figures come from a run of ``signoff run
+signoff/legwake_buffer.toml`` after its bench's replicas were resized to the 2 um by 2 um units;
+the others from the sign-off run.
+
+Crossings
+---------
+
+Before the corners count as closed, each block's shortest bench and the wake, short and
+limit_loop benches were run once at the crossings of the specification's ranges, on the
+extracted core (``make crossings``, 2026-12-25, from ``signoff/crossings/crossings.toml``). Every
+row that these benches serve is met there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Short current
+     - Limit margin
+     - Wake-up, inrush
+     - Gain, soft-start tau
+     - ib_lim, iref
+   * - ss, -40 C, 3.6 V
+     - 62.5 mA
+     - 57.9 deg
+     - 106.6 us, 73.9 mA
+     - 35.6 dB, 27.3 us
+     - 2.70 uA, 2.34 uA
+   * - ff, 125 C, 2.7 V
+     - 72.4 mA
+     - 103.8 deg
+     - 37.6 us, 76.8 mA
+     - 34.2 dB, 9.3 us
+     - 3.19 uA, 4.20 uA
+   * - ff, -40 C, 3.6 V
+     - 75.5 mA
+     - 77.2 deg
+     - 52.9 us, 85.6 mA
+     - 35.4 dB, 13.5 us
+     - 3.31 uA, 3.05 uA
+   * - ss, 125 C, 2.7 V
+     - 59.7 mA
+     - 105.7 deg
+     - 75.0 us, 64.2 mA
+     - 34.3 dB, 18.8 us
+     - 2.60 uA, 3.22 uA
+   * - ss, -40 C, 2.7 V, passives bcs
+     - 73.3 mA
+     - 94.9 deg
+     - 53.2 us, 76.8 mA
+     - 35.0 dB, 13.5 us
+     - 3.27 uA, 3.08 uA
+   * - ff, 125 C, 3.6 V, passives wcs
+     - 61.0 mA
+     - 92.1 deg
+     - 74.4 us, 73.9 mA
+     - 35.1 dB, 18.7 us
+     - 2.63 uA, 3.18 uA
+
+The level shifter flips within 9.1 to 21.7 ns (slowest at ss, -40 C, 3.6 V), and the power-good
+trip points stay within 1.099 to 1.105 V rising and 1.015 to 1.021 V falling. The limit is
+lowest at ss, 125 C, 2.7 V and highest at ff, -40 C, 3.6 V, so the mismatch rows limit_low and
+limit_high sit there.
 
 Known limits of this release
 ----------------------------
 
-A cold start draws 0.16 to 0.53 A from VDD for about 2 us, because the loop only closes once
-the NMOS pair conducts (see the datasheet). A current limit on the pass device would bound it,
-but it must stay above the drive bench's floor at about 54 mA, and the drive margin has only
-18 mV to spare. The input pair has L of 0.5 um and sees 3.5 V from gate to drain in shutdown,
-and no switch drive is clamped below the 3.6 V rail yet.
+The quiescent current (73.5 uA) misses the 50 uA stretch row. Several devices see more than the
+3.3 V rating of HV gates at the 3.6 V rail (see the datasheet). The pass device and the
+power-good comparator are not drawn, and the routes between cells are estimates.

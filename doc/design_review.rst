@@ -183,7 +183,7 @@ ran no simulation (R18 to R22).
      - serious
      - The limit's loop, with VOUT held, has only ea_out and the gate as poles and crosses far
        above the gate pole; a high-impedance comparison node would add gain and oscillate.
-     - The comparison node cmp integrates the sense excess on 0.5 pF through 500 kohm (a zero),
+     - The comparison node cmp integrates the sense excess on 0.5 pF through 250 kohm (a zero),
        and drives ea_out through an NMOS follower, so ea_out is low-impedance while the limit
        acts and the loop has one dominant pole.
      - limit_loop bench, row limit_margin with VOUT shorted and held at 0.6 V, at every corner.
@@ -197,7 +197,7 @@ ran no simulation (R18 to R22).
    * - R20
      - medium
      - A limit made from the beta multiplier's current spreads 2.4 times over the corners.
-     - ib_lim is VREF forced across 400 kohm of rppd (plus or minus 10% at its corners).
+     - ib_lim is VREF forced across 210 kohm of rppd (plus or minus 10% at its corners), halved.
      - rows limit_low and limit_high with 30 mismatch samples at the ends of the window.
    * - R21
      - low

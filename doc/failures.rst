@@ -91,7 +91,7 @@ than cmp could climb to the clamp's threshold, and the largest 1 us mean of the 
 was 157 mA at fast_hot (wake bench, schematic, a signoff sim run of our own). Four changes, each
 measured the same way, brought it to 90 mA: 0.5 pF on cmp (117 mA with 1 pF, 95 mA with
 0.5 pF), a 500 kohm zero in series with it, which lets cmp step at once, a 60 uA gate boost
-while cmp is high (93 mA), and ib_lim set 5% lower, from 400 kohm of rppd instead of 384 kohm
+while cmp is high (93 mA), and ib_lim set 5% lower, from 210 kohm of rppd instead of 200 kohm
 (90 mA). With the zero alone the limit loop's margin rose from about 71 to 84 degrees or more
 at the three corners; the margins of the final circuit are in the design notes.
 
@@ -156,3 +156,16 @@ but slowed the shutdown edge so far that PG stayed high more than 2 us after EN 
 slow_cold. CP1 is now 24 fF and the load MP1 200 um long instead of 300 um, so it lifts shift
 1.5 times faster at shutdown. The running current of the cell rises to 0.17 uA at slow_cold and
 3.6 V, within the plan's 0.2 uA.
+
+Current limit spread with mismatch
+----------------------------------
+
+With the sense copy and the reference mirror in the buffer drawn as 1 um by 1 um units, 30
+mismatch samples put the short current at 104 mA (mean plus three sigma) at ff, -40 C, 3.6 V,
+the limit's highest crossing, and 43 mA (mean less three sigma) at its lowest (short bench,
+extracted core, signoff sim runs of 2026-12-25). The sense diode and its copy are now 2 um by
+2 um units, six and one, with the reference sink two units of the ib_lim diode, so the nominal
+limit is unchanged: 88 mA and 51 mA. The copy ratio of 1/6 in place of 1/12 doubled the limit
+loop's gain above its zero, and the margin at slow_cold fell to 32 degrees; a larger capacitor
+(1 pF) did not help, since the zero sets that gain, and halving the zero's resistor to
+250 kohm brought it back to 61 degrees.

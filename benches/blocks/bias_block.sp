@@ -23,7 +23,7 @@ xload_ea ea_diode ea_diode 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 vsense_pg ib_pg pg_diode 0
 xload_pg pg_diode pg_diode 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 vsense_lim ib_lim lim_diode 0
-xload_lim lim_diode lim_diode 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
+xload_lim lim_diode lim_diode 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 * The buffer's PMOS diode runs from its own copy of VDD, so that vdd carries the bias block alone.
 vsense_buf buf_diode ib_buf 0
