@@ -31,6 +31,9 @@ bshort vout 0 i=v(vout)*v(short_cmd)/0.1
 
 .ic v(vout)=0
 
+* The enable latch has two states with EN low at the operating point; start it in shutdown.
+.nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
+
 .control
 set num_threads=1
 save v(vout) i(vdd) v(x1.gate) v(x1.ea_out) v(x1.xbuffer.cmp)

@@ -26,6 +26,9 @@ cpg pg 0 1p
 * stays near 0 V over the run.
 .ic v(vout)=0
 
+* The enable latch has two states with EN low at the operating point; start it in shutdown.
+.nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
+
 .control
 set num_threads=1
 save v(vout) i(vdd) i(vlog) i(vref)

@@ -28,6 +28,9 @@ rload vout 0 1.2k
 * The pass device leaks into the output in shutdown, so hold VOUT at 0 V for the operating point.
 .ic v(vout)=0
 
+* The enable latch has two states with EN low at the operating point; start it in shutdown.
+.nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
+
 .control
 set num_threads=1
 save v(vout) v(pg) v(vddl) v(x1.xbias.degen) i(vdd)

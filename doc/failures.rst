@@ -169,3 +169,13 @@ limit is unchanged: 88 mA and 51 mA. The copy ratio of 1/6 in place of 1/12 doub
 loop's gain above its zero, and the margin at slow_cold fell to 32 degrees; a larger capacitor
 (1 pF) did not help, since the zero sets that gain, and halving the zero's resistor to
 250 kohm brought it back to 61 degrees.
+
+Operating point lost in shutdown on the extracted core
+------------------------------------------------------
+
+With the drawn cells extracted, the wake, short and shutdown benches, which start with EN low and
+VDD up, no longer found an operating point. ngspice fell back to a transient operating point,
+the enable latch settled through an undefined state, and VOUT began at 77 mV instead of 0 V at
+typical (wake bench, sign-off run of 2026-12-25). Node sets on the latch (shift at VDD, run at 0
+V, en_hv_b at VDD, en_hv at 0 V) start it in shutdown, and the operating point converges again.
+The rows moved by less than 0.1%.

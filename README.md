@@ -9,18 +9,20 @@ amplifier's gain is held near 34 dB and every other pole sits above the loop's c
 follows the output-pole compensation of Guruprasad and Shama, "Area Efficient, Low Quiescent
 Current and Low Dropout Voltage Regulator Using 180nm CMOS Technology", section 2.
 
-This is release 0.1: every block is a first-cut schematic and every figure below comes from the
-schematic with estimated wire loads. Layouts come in release 0.2, the timed model and the wake-up
-sequencer in release 0.3.
+This is release 0.2. The error amplifier, buffer, bias and enable switch are drawn in Magic and
+simulated from their extracted layouts; the pass device and the power-good comparator stay
+schematics with estimated wire loads. A current limit from a sense finger of the pass device
+holds a short on VOUT, and a cold start, to about 60 to 75 mA. The timed model and the wake-up
+sequencer come in release 0.3.
 
 ```
  EN (VDDL) --> legwake_switch --> en_hv, en_hv_b to every block; pull-ups on ea_out and gate
                                                                                 VDD
  VREF --> legwake_ea ---------> ea_out --> legwake_buffer --> gate --> legwake_pass --> VOUT --> 1 uF + ESR
-          (soft start, vref_ss)                                       (PMOS, rhigh bleed)
+          (soft start, vref_ss)     ^       (follower, limit) <-- isense (sense finger, rhigh bleed)
  SENSE -> legwake_ea (non-inverting input) <-------------------------------------------+ (tied at the capacitor)
  SENSE, VREF, vref_ss --> legwake_pg --> PG (VDDL)
- legwake_bias --> ib_ea, ib_pg (sourced), ib_buf (sunk)
+ legwake_bias --> ib_ea, ib_pg (sourced), ib_buf (sunk); ib_lim from VREF over rppd (sourced)
 ```
 
 | Port | Direction | Level | Function |
@@ -36,47 +38,65 @@ sequencer in release 0.3.
 
 ## Results
 
-Every row of the specification, with its limit and its figure at the typical corner. A row
-that the specification holds at one other corner shows the figure there. All figures come from
-the schematic, in the sign-off run of the CI job described below the table; the other corners'
-figures are in that run's `build/signoff/legwake/spec/table.md` and in the datasheet.
+Every row of the specification and of the project, with its limit and its worst figure over the
+corners. The figures come from the sign-off run of 2026-12-25 (`make signoff` on this tree), in
+which the four drawn cells are simulated from their extracted layouts and the pass device and
+power-good comparator from their schematics; that is the source called extracted core below. The
+figures at every corner are in that run's `build/signoff/legwake/spec/table.md` and in the
+datasheet.
 
-| Row | Limit | Typical | Source | CI run |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| output_low (30 samples, mean less 3 sigma) | at least 1.164 V | 1.177 V | schematic | CI of 2026-12-25 |
-| output_high (30 samples, mean plus 3 sigma) | at most 1.236 V | 1.212 V | schematic | CI of 2026-12-25 |
-| drive_margin (slow, 125 C, 2.7 V only) | at least 300 mV | 318 mV at slow, 125 C, 2.7 V | schematic | CI of 2026-12-25 |
-| phase_margin (0 to 20 mA, 10 mohm and 0.5 ohm) | at least 45 deg | 62.1 deg (20 mA, 0.5 ohm) | schematic | CI of 2026-12-25 |
-| undershoot (1 to 20 mA, 1 us edge) | at most 100 mV | 7.3 mV | schematic | CI of 2026-12-25 |
-| wake_time (1 mA) | at most 150 us | 67.5 us | schematic | CI of 2026-12-25 |
-| wake_overshoot (1 mA) | at most 5 % | 0.00 % | schematic | CI of 2026-12-25 |
-| quiescent (no load) | at most 100 uA | 60.9 uA | schematic | CI of 2026-12-25 |
-| shutdown_current (fast_hot only) | at most 2 uA | 0.38 uA at fast_hot | schematic | CI of 2026-12-25 |
-| psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 58.0 dB | schematic | CI of 2026-12-25 |
-| quiescent_stretch (stretch) | at most 50 uA | 60.9 uA, missed | schematic | CI of 2026-12-25 |
-| function_typical | 0 failed checks | 0 | schematic | CI of 2026-12-25 |
-| function (every corner) | 0 failed checks | 0 | schematic | CI of 2026-12-25 |
-| bias_startup | at least 1 uA | 2.97 uA | schematic | CI of 2026-12-25 |
-| model_agreement | at most 10 % | not built (release 0.3) | | none |
-| sequencer_bench, sequencer_reset | 0 | not built (release 0.3) | | none |
-| flow_setup, flow_hold, flow_routing | slack 0 ns or more, 0 violations | not built (release 0.3) | | none |
+| output_low (30 samples, mean less 3 sigma) | at least 1.164 V | 1.171 V | slow_cold | extracted core |
+| output_high (30 samples, mean plus 3 sigma) | at most 1.236 V | 1.226 V | fast_hot | extracted core |
+| drive_margin | at least 300 mV | 325 mV | slow, 125 C, 2.7 V | extracted core |
+| phase_margin (0 to 20 mA, 10 mohm and 0.5 ohm) | at least 45 deg | 64.0 deg | typical, 20 mA, 10 mohm | extracted core |
+| undershoot (1 to 20 mA, 1 us edge) | at most 100 mV | 8.1 mV | fast_hot | extracted core |
+| wake_time (1 mA) | at most 150 us | 106.9 us | slow_cold | extracted core |
+| wake_overshoot (1 mA) | at most 5 % | 0.00 % | slow_cold | extracted core |
+| quiescent (no load) | at most 100 uA | 73.5 uA | typical | extracted core |
+| shutdown_current | at most 2 uA | 0.61 uA | fast_hot | extracted core |
+| psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 47.0 dB | slow_cold | extracted core |
+| quiescent_stretch (stretch) | at most 50 uA | 73.5 uA, missed | typical | extracted core |
+| function_typical, function | 0 failed checks | 0 | every corner | extracted core |
+| bias_startup | at least 1 uA | 2.25 uA | slow_cold | extracted core |
+| model_agreement | at most 10 % | not built (release 0.3) | | |
+| sequencer_bench, sequencer_reset | 0 | not built (release 0.3) | | |
+| flow_setup, flow_hold, flow_routing | slack 0 ns or more, 0 violations | not built (release 0.3) | | |
 
-The project adds three rows of its own, from the design review:
+The project's own rows, from the design review:
 
-| Row | Limit | Figure | Source | CI run |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| switch_crossing (slow_cold, VDD 3.6 V) | at most 100 ns | 20.6 ns | schematic | CI of 2026-12-25 |
-| pg_fall_offset (30 samples, mean and 3 sigma) | 1.005 to 1.035 V | 1.011 to 1.027 V | schematic | CI of 2026-12-25 |
-| pg_rise_offset (30 samples, mean and 3 sigma) | 1.089 to 1.119 V | 1.095 to 1.112 V | schematic | CI of 2026-12-25 |
+| short_current (10 us into a 0.1 ohm short) | at most 100 mA | 74.2 mA | fast_hot | extracted core |
+| short_recovery (overshoot after the short) | at most 5 % | 0.03 % | slow_cold | extracted core |
+| wake_inrush (largest 1 us mean) | at most 100 mA | 84.3 mA | fast_hot | extracted core |
+| limit_margin (VOUT shorted, held at 0.6 V) | at least 45 deg | 61.1 deg | slow_cold | extracted core |
+| limit_low (30 samples, mean less 3 sigma) | at least 30 mA | 50.7 mA | slow, 125 C, 2.7 V | extracted core |
+| limit_high (30 samples, mean plus 3 sigma) | at most 100 mA | 88.6 mA | fast, -40 C, 3.6 V | extracted core |
+| stress_over_vdd (any two terminals, at 3.6 V) | at most 100 mV | 91 mV | fast_hot | extracted core |
+| switch_crossing | at most 100 ns | 21.7 ns | slow_cold, VDD 3.6 V | extracted switch |
+| pg_fall_offset (30 samples) | 1.005 to 1.035 V | 1.011 to 1.027 V | typical | schematic comparator |
+| pg_rise_offset (30 samples) | 1.089 to 1.119 V | 1.096 to 1.111 V | typical | schematic comparator |
+| LU.b and wide-line spacing (own script) | 0 violations | 0 | the four GDS files | layout |
 
-CI run: `.ci/run` on a clean clone of this tree, 2026-12-25, verdict SIGNOFF OPEN (everything
-that fails is on the pending list). The worst corners of the binding rows in that run were
-output_low 1.173 V (slow_cold), output_high 1.224 V (fast_hot), phase margin 62.1 deg (typical,
-20 mA, 0.5 ohm), wake-up 107.4 us (slow_cold) and PSRR 48.5 dB (slow_cold).
+Each drawn cell also passes the kit's DRC and LVS and one row of its block bench in a
+configuration of its own (`signoff/legwake_bias.toml`, `legwake_buffer.toml`, `legwake_ea.toml`,
+`legwake_switch.toml`); all four end SIGNOFF PASS in the same run. The whole sign-off, with the
+extraction of four cells, 30-sample mismatch runs and two planted faults, took 4 minutes 48
+seconds on 8 cores.
 
-Open items are listed in `signoff/pending`, which CI prints. The quiescent stretch row is missed
-by design: the 30 uA follower and 12 uA tail that hold the phase margin at 0.5 ohm cost about
-9 uA over its 50 uA.
+The verdict of the regulator's configuration is SIGNOFF OPEN: what fails is the six rows of
+release 0.3, all listed in `signoff/pending`, which CI prints. The quiescent stretch row is
+missed: the 30 uA follower and 12 uA tail that the phase margin needs, and the current limit's
+reference, cost about 24 uA over its 50 uA.
+
+| Drawn cell | Layout |
+|---|---|
+| legwake_ea, 115.8 um by 88.6 um | ![legwake_ea](doc/plots/layout_legwake_ea.png) |
+| legwake_bias, 206.7 um by 28.8 um | ![legwake_bias](doc/plots/layout_legwake_bias.png) |
+| legwake_buffer, 116.1 um by 24.2 um | ![legwake_buffer](doc/plots/layout_legwake_buffer.png) |
+| legwake_switch, 305.1 um by 21.4 um | ![legwake_switch](doc/plots/layout_legwake_switch.png) |
 
 ## Sign-off
 
@@ -94,21 +114,24 @@ configuration in `signoff/`) are
 
     make test
 
-Other targets: `make netlist` (xschem netlists of the six cells), `make schematic` (types the
-schematics out from `cells/src`), `make benches` (types out the stress bench), `make characterise`
-(pass device per um), `make datasheet` (figures of the benches that no row uses) and `make plots`
-(the datasheet's plots, from the last sign-off run). They need ngspice, xschem, the IHP SG13G2
-kit under `PDK_ROOT`, tclsh, and gnuplot for the plots. `.ci/run` installs what a clean machine
-lacks and ends with a line `N passed, N failed`.
+Other targets: `make netlist` (xschem netlists of the six cells), `make layout` (the four
+drawn cells from their Magic scripts into `build/layout/`), `make benches` (types out the stress
+bench), `make characterise` (pass device per um), `make crossings` (the crossings of the
+specification's ranges, recorded in the design notes), `make datasheet` (figures of the benches
+that no row uses), `make plots` (the datasheet's plots, from the last sign-off run) and
+`make layout-plots`. They need ngspice, xschem, Magic, Netgen, KLayout with its Python module
+(`PYTHON_EXE`), the IHP SG13G2 kit under `PDK_ROOT`, tclsh, and gnuplot for the plots.
+`.ci/run` installs what a clean machine lacks and ends with a line `N passed, N failed`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | the six leaf cells as xschem schematics and symbols, typed out by `scripts/schematic.tcl` from the device tables in `cells/src/` |
+| cells/ | the six leaf cells as xschem schematics and symbols; the four drawn cells are wired as the circuit reads |
+| layout/ | one Magic script for each drawn cell |
 | top/ | `legwake.spice`, the hand-written top level with the estimated wire loads |
-| benches/ | the plain ngspice benches, one a file; `blocks/` holds the block benches |
-| scripts/ | netlisting, characterisation, the measurement library `measure.tcl`, plots |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the measurement library, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| benches/ | the plain ngspice benches, one a file; `blocks/` holds the block benches; `stress.sp` is typed out by `stress_gen.tcl` |
+| scripts/ | netlisting, layout, characterisation, the measurement library `measure.tcl`, the kit-rule check `kit_rules.tcl`, plots |
+| signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and `crossings/` |
+| tests/ | tests of the measurement library and the kit-rule check, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | design notes, datasheet, design review, design failures and plots |
