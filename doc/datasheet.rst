@@ -1,32 +1,84 @@
-Legwake datasheet, release 0.1
+Legwake datasheet, release 0.2
 ==============================
 
 Legwake is a 1.2 V, 20 mA low-dropout regulator on IHP SG13G2 for a logic domain that is powered
 only while it works. It needs an external 1 uF capacitor with an ESR from 10 mohm to 0.5 ohm,
 a 1.2 V reference on VREF and an always-on 1.08 to 1.32 V logic supply on VDDL for EN and PG.
 
-Every figure here comes from the schematic with estimated wire loads, not from an extracted
-layout. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives at
-their worst case) and fast_hot (ff, 3.6 V, 125 C, passives at their best case). The figures of
-rows come from the sign-off run (``make signoff``, 2026-12-25); the others from
-``make datasheet`` and the wake and load-step run folders of the same sign-off run, as named in
-each table.
+The error amplifier, buffer, bias and enable switch are drawn, and every figure here is
+simulated with those four cells extracted from their layouts and the pass device and
+power-good comparator from their schematics with estimated wire loads. The corners are typical
+(tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives at their worst case) and fast_hot (ff,
+3.6 V, 125 C, passives at their best case). The figures of rows come from the sign-off run
+(``make signoff``, 2026-12-25); the others from the run folders of the same sign-off run or from
+``make datasheet`` of the same day, as named in each table.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 2.7 to 3.6 V
+     - input rail
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - always-on logic supply of EN and PG
+   * - VREF
+     - input
+     - 1.2 V
+     - reference; it sees gates only in shutdown, and about 0.6 uA while running
+   * - EN
+     - input
+     - 0 or VDDL
+     - high to run; a floating EN or a lost VDDL reads as shutdown
+   * - VOUT
+     - output
+     - 1.2 V
+     - pass-device drain, to the 1 uF
+   * - SENSE
+     - input
+     - VOUT
+     - feedback, tied to VOUT at the capacitor
+   * - PG
+     - output
+     - 0 or VDDL
+     - high while SENSE is in regulation (rises at 1.104 V, falls at 1.02 V)
 
 Operation
 ---------
 
-With EN low, every block is off and draws leakage only, ea_out and the pass gate are held at
-VDD, and the 240 kohm bleed discharges VOUT. When EN rises, the bias starts within 0.4 us and
-the soft-start reference vref_ss rises from SENSE towards VREF with a time constant of about
-17 us (9 to 27 us over the corners). VOUT follows it and settles within 2% in 37 to 107 us. PG
-rises once SENSE has passed 1.104 V and vref_ss has passed the same tap, and falls below
-1.02 V. A floating EN, or a lost VDDL, reads as shutdown, and the regulator powers up in
-shutdown whatever the order of VDD and VDDL.
+With EN low, every block is off and draws leakage only (and the bias's 0.2 uA start-up
+pull-up), ea_out and the pass gate are held at VDD, and the 240 kohm bleed discharges VOUT.
+When EN rises, the bias starts within 1.6 us and the soft-start reference vref_ss rises from
+SENSE towards VREF with a time constant of about 17 us (9 to 27 us over the corners). From a
+cold start the input pair conducts only once vref_ss is above about 0.45 V, and VOUT then
+catches up with it at the current limit, which ends 18 to 34 us after EN. VOUT settles within 2%
+in 37 to 107 us. PG rises once SENSE has passed 1.104 V and vref_ss has passed the same tap, and
+falls below 1.02 V. A floating EN, or a lost VDDL, reads as shutdown, and the regulator powers
+up in shutdown whatever the order of VDD and VDDL.
+
+The current limit holds the pass current at 60 to 75 mA over the corners (a sense finger of
+1/2000 against a reference of VREF over rppd). It holds a short on VOUT for as long as it lasts
+and bounds the cold-start inrush. The limit acts within about 0.2 us, so the first microsecond of
+a short carries a peak, given below. An EN-low pulse of 1 us is shorter than the level shifter's
+shutdown delay at slow_cold and does not reach the regulator there.
 
 Electrical characteristics
 --------------------------
 
-.. list-table:: Rows of the specification (sign-off run, schematic)
+.. list-table:: Rows of the specification (sign-off run, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -37,39 +89,39 @@ Electrical characteristics
      - Limit
    * - Lowest output, mean less 3 sigma
      - 0 to 20 mA, 30 mismatch samples
-     - 1.177 V
-     - 1.173 V
-     - 1.182 V
+     - 1.175 V
+     - 1.171 V
+     - 1.179 V
      - 1.164 V or more
    * - Highest output, mean plus 3 sigma
      - 0 to 20 mA, 30 mismatch samples
-     - 1.212 V
-     - 1.206 V
-     - 1.224 V
+     - 1.215 V
+     - 1.210 V
+     - 1.226 V
      - 1.236 V or less
    * - Phase margin, worst over load
      - 0 to 20 mA, 10 mohm
-     - 82.7 deg
-     - 82.6 deg
-     - 84.2 deg
+     - 64.0 deg
+     - 65.8 deg
+     - 71.1 deg
      - 45 deg or more
    * - Phase margin, worst over load
      - 0 to 20 mA, 0.5 ohm
-     - 62.1 deg
-     - 66.2 deg
-     - 68.7 deg
+     - 69.3 deg
+     - 72.9 deg
+     - 76.0 deg
      - 45 deg or more
    * - Undershoot
-     - 1 to 20 mA in 1 us, 10 mohm
-     - 7.3 mV
-     - 7.0 mV
-     - 8.8 mV
+     - 1 to 20 mA in 1 us
+     - 6.3 mV
+     - 6.2 mV
+     - 8.1 mV
      - 100 mV or less
    * - Wake-up to 2%
-     - 1 mA, 10 mohm
-     - 67.5 us
-     - 107.4 us
-     - 36.9 us
+     - 1 mA, worst ESR
+     - 67.0 us
+     - 106.9 us
+     - 37.3 us
      - 150 us or less
    * - Wake-up overshoot
      - 1 mA
@@ -79,27 +131,27 @@ Electrical characteristics
      - 5 % or less
    * - Quiescent current from VDD
      - no load, bleed included
-     - 60.9 uA
-     -
-     -
+     - 73.5 uA
+     - 
+     - 
      - 100 uA or less (50 uA stretch, missed)
    * - Shutdown current, VDD, VREF and VDDL
      - EN low, VOUT at 0 V
-     -
-     -
-     - 0.38 uA
+     - 
+     - 
+     - 0.61 uA
      - 2 uA or less
    * - Supply rejection
      - 100 kHz, 20 mA, 10 mohm
-     - 58.0 dB
-     - 48.5 dB
-     - 59.7 dB
+     - 56.3 dB
+     - 47.0 dB
+     - 57.9 dB
      - 30 dB or more (stretch)
    * - Drive margin of the pass gate
      - 20 mA, slow, 125 C, 2.7 V
-     -
-     - 318 mV
-     -
+     - 
+     - 325 mV
+     - 
      - 300 mV or more
    * - Bias current 20 us after start
      - slow VDD ramp and EN edge, lower of the two
@@ -108,7 +160,94 @@ Electrical characteristics
      - 4.26 uA
      - 1 uA or more
 
-.. list-table:: Further figures (make datasheet, schematic)
+.. list-table:: Short circuit and inrush (sign-off run, extracted core; the short, wake and limit_loop benches)
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Supply current 10 us into a short
+     - 0.1 ohm on VOUT, 1 mA before
+     - 67.1 mA
+     - 60.3 mA
+     - 74.2 mA
+     - 100 mA or less
+   * - Peak supply current of the short
+     - first microsecond
+     - 196 mA
+     - 117 mA
+     - 255 mA
+     - 
+   * - Time above 100 mA
+     - first microsecond
+     - 0.13 us
+     - 0.03 us
+     - 0.14 us
+     - 
+   * - Overshoot after release
+     - short removed, 1 mA
+     - 0.02 %
+     - 0.03 %
+     - 0.02 %
+     - 5 % or less
+   * - Recovery to within 2%
+     - after release
+     - 17.8 us
+     - 19.8 us
+     - 16.3 us
+     - 
+   * - Largest 1 us mean at wake-up
+     - 1 mA, 10 mohm
+     - 76.1 mA
+     - 65.5 mA
+     - 84.3 mA
+     - 100 mA or less
+   * - Peak supply current at wake-up
+     - 1 mA, 10 mohm
+     - 112 mA
+     - 89 mA
+     - 144 mA
+     - 
+   * - End of the catch-up at the limit
+     - after EN
+     - 20.9 us
+     - 33.6 us
+     - 17.6 us
+     - 
+   * - Limit loop phase margin
+     - VOUT shorted or at 0.6 V
+     - 82.6 deg
+     - 61.1 deg
+     - 103.3 deg
+     - 45 deg or more
+
+The limit at the crossings of the specification's ranges (``make crossings``, extracted core),
+and with mismatch: 30 samples give 50.7 mA (mean less three sigma) at ss, 125 C, 2.7 V and
+88.6 mA (mean plus three sigma) at ff, -40 C, 3.6 V (sign-off run, rows limit_low and
+limit_high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Short current
+   * - ss, -40 C, 3.6 V
+     - 62.5 mA
+   * - ff, 125 C, 2.7 V
+     - 72.4 mA
+   * - ff, -40 C, 3.6 V
+     - 75.5 mA
+   * - ss, 125 C, 2.7 V
+     - 59.7 mA
+   * - ss, -40 C, 2.7 V, passives bcs
+     - 73.3 mA
+   * - ff, 125 C, 3.6 V, passives wcs
+     - 61.0 mA
+
+.. list-table:: Further figures (make datasheet and the sign-off run's folders, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -118,9 +257,9 @@ Electrical characteristics
      - fast_hot
    * - Quiescent current from VDD
      - no load, bleed included (idle bench)
-     - 60.9 uA
-     - 45.5 uA
-     - 81.2 uA
+     - 73.5 uA
+     - 56.8 uA
+     - 95.4 uA
    * - Current from VREF while running
      - no load (power-good divider)
      - 0.60 uA
@@ -128,61 +267,52 @@ Electrical characteristics
      - 1.00 uA
    * - Shutdown current, sum of VDD, VREF and VDDL
      - EN low, VOUT at 0 V (shutdown bench)
-     - 0.9 nA
-     - 0.1 nA
-     - 0.38 uA
+     - 0.23 uA
+     - 0.16 uA
+     - 0.61 uA
    * - Line regulation
      - VDD 2.7 to 3.6 V, 20 mA (line_step bench)
-     - 1.0 mV
-     - 2.6 mV
+     - 1.1 mV
+     - 2.8 mV
      - 0.6 mV
    * - Line transient, peak
      - VDD 2.7 to 3.6 V and back in 1 us, 20 mA
-     - +1.4, -1.4 mV
-     - +2.6, -1.6 mV
-     - +1.1, -1.1 mV
+     - +2.4, -2.2 mV
+     - +3.1, -2.6 mV
+     - +1.9, -1.9 mV
    * - Amplifier gain
      - ea_block bench
-     - 33.8 dB
-     - 33.8 dB
-     - 33.6 dB
+     - 35.3 dB
+     - 35.0 dB
+     - 35.1 dB
    * - Soft-start time constant
      - ea_block bench
-     - 17.0 us
-     - 27.1 us
-     - 9.2 us
-
-.. list-table:: Wake-up and load step (sign-off run folders of the wake and load_step benches)
-   :header-rows: 1
-
-   * - Figure
-     - Condition
-     - typical
-     - slow_cold
-     - fast_hot
+     - 17.2 us
+     - 27.4 us
+     - 9.3 us
    * - PG rises after EN
-     - 1 mA, 10 mohm
-     - 46.5 us
-     - 73.7 us
-     - 25.6 us
+     - 1 mA, 10 mohm (wake bench)
+     - 45.7 us
+     - 72.5 us
+     - 25.9 us
    * - PG delay after SENSE passes 1.104 V
-     - 1 mA
+     - 1 mA (wake bench)
      - 2.2 us
      - 1.8 us
      - 2.2 us
-   * - Peak supply current during wake-up
-     - 1 mA, 10 mohm
-     - 393 mA
-     - 159 mA
-     - 529 mA
+   * - Droop after a 5 us EN-low pulse
+     - 20 mA (system bench)
+     - 104 mV
+     - 101 mV
+     - 100 mV
    * - Overshoot on the load release
-     - 20 to 1 mA in 1 us, 10 mohm
-     - 7.3 mV
-     - 7.2 mV
-     - 8.7 mV
+     - 20 to 1 mA in 1 us, 10 mohm (load_step bench)
+     - 6.2 mV
+     - 6.2 mV
+     - 8.0 mV
 
-Output level against load, as VOUT less VREF in mV, the mean of the 30 mismatch samples of the
-dc bench in the sign-off run:
+Output level against load, as VOUT less VREF in mV, in the first mismatch sample of the dc bench
+in the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -192,50 +322,43 @@ dc bench in the sign-off run:
      - slow_cold
      - fast_hot
    * - 0 mA
-     - +1.3
-     - -4.4
-     - +11.8
+     - -7.3
+     - -11.5
+     - +3.2
    * - 10 mA
-     - -8.3
-     - -13.2
-     - -1.2
+     - -15.5
+     - -19.2
+     - -10.2
    * - 20 mA
-     - -10.9
-     - -15.8
-     - -4.2
+     - -17.7
+     - -21.5
+     - -12.8
 
-Wake-up inrush
---------------
-
-The amplifier's NMOS pair conducts only once vref_ss is above about 0.45 V, so for the first
-part of a cold start the loop is open and VOUT stays at 0 V. When the pair turns on, the pass
-device is driven fully on until VOUT has caught up with vref_ss, and the 1 uF is charged with a
-peak of 0.16 to 0.53 A for about 2 us (the table above). The supply must carry that peak. The
-output never rises above its final value, and PG stays low throughout. A restart with the output
-still charged has no such step, because vref_ss starts from SENSE.
+The mismatch of the amplifier moves the output by about 5 mV at one sigma (30 samples at each
+corner).
 
 Voltage stress
 --------------
 
 The specification's rail reaches 3.6 V, while the process specification rates HV gates for
-3.3 V (NMOS with L of 0.6 um or more, PMOS with L of 0.5 um or more). The stress bench runs
-wake-up, a load step and shutdown with VDD at 3.6 V and prints the largest gate-source,
-gate-drain and drain-source voltage of each of the 70 devices (``make datasheet``,
-``build/datasheet/stress.txt``). At typical, 49 gate-drain, 31 gate-source and 37 drain-source
-figures exceed 3.3 V. These are the devices that switch rail to rail (level shifter,
-pull-ups, enable switches, the power-good logic), the pass device, whose gate-drain voltage is
-the full rail in shutdown, and the follower. Short edges at enable and shutdown push a few
-high-impedance nodes below ground, so the largest figures exceed the rail: 4.0 V gate-source
-(a power-good NOR device), 4.6 V gate-drain (the bias start-up device) and 4.8 V drain-source
-(the power-good second-stage load). The input pair (L of 0.5 um) sees 3.5 V from gate to drain
-in shutdown. This release does not clamp any of these.
+3.3 V (NMOS with L of 0.6 um or more, PMOS with L of 0.5 um or more). Every HV NMOS that sees more
+than the VDDL level has L of 0.6 um or more. The stress bench runs power-up, wake-up, a load step
+and shutdown with VDD at 3.6 V and prints for each device the largest gate-source, gate-drain and
+drain-source voltage, and the largest between any two of its terminals (``make datasheet``,
+``build/datasheet/stress.txt``). At typical, 37 gate-source, 58 gate-drain and 45 drain-source
+figures exceed 3.3 V: the devices that switch rail to rail (level shifter, pull-ups, enable
+switches, the power-good logic), the pass device, whose gate-drain voltage is the full rail in
+shutdown, and the follower. No device sees more than the rail by more than 91 mV (row
+stress_over_vdd: 87, 82 and 91 mV at typical, slow_cold and fast_hot). This release clamps none
+of the switch drives, so the difference between the 3.6 V rail and the 3.3 V rating stands.
 
 Plots
 -----
 
 .. figure:: plots/wake.png
 
-   Wake-up at 1 mA and 10 mohm at the three corners, sign-off run of 2026-12-25 (schematic).
+   Wake-up at 1 mA and 10 mohm at the three corners, sign-off run of 2026-12-25 (extracted
+   core). The straight part of each curve is the catch-up at the current limit.
 
 .. figure:: plots/loop_gain.png
 
@@ -244,4 +367,4 @@ Plots
 .. figure:: plots/drive_floor.png
 
    Closed-loop drive floor at slow, 125 C and 2.7 V, same run. VOUT falls 1% below its 20 mA
-   value at about 54 mA, where the pass gate is 318 mV below its 20 mA level.
+   value where the pass gate is 325 mV below its 20 mA level.

@@ -13,7 +13,7 @@ foreach bench $benches {
     set figures {}
     set names {}
     foreach corner $corners {
-        if {[catch {exec signoff sim signoff/legwake.toml $bench --corner $corner 2>@1} message]} {
+        if {[catch {exec signoff sim signoff/legwake.toml $bench --corner $corner --samples 0 2>@1} message]} {
             fail "$bench at $corner: $message"
         }
         set log build/signoff/legwake.sim.$bench/spec/$bench/$corner/run.log
