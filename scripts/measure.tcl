@@ -304,6 +304,17 @@ proc measure::tail_mean {times values start} {
     expr {$area / $span}
 }
 
+# A record's time must never go back.
+proc measure::forward {times} {
+    set previous [lindex $times 0]
+    foreach time $times {
+        if {$time < $previous} {
+            error "time goes back at $time s"
+        }
+        set previous $time
+    }
+}
+
 # Settling after an event at t0. The final value is the mean over the last tail percent of the
 # record, and the band is band percent of the final value (relative final) or of the step from
 # v(t0) to the final value (relative step, for a fall to 0 V). Overshoot is measured in the
@@ -319,13 +330,7 @@ proc measure::settle {times values t0 {band 2.0} {tail 5.0} {relative final}} {
     if {!($band > 0.0) || !($tail > 0.0 && $tail < 100.0)} {
         error "band must be positive and tail between 0 and 100 percent"
     }
-    set previous [lindex $times 0]
-    foreach time $times {
-        if {$time < $previous} {
-            error "time goes back at $time s"
-        }
-        set previous $time
-    }
+    forward $times
     set start [lindex $times 0]
     set end [lindex $times end]
     if {$t0 < $start || $t0 >= $end} {
@@ -447,13 +452,7 @@ proc measure::window {times values width t0} {
     if {!($width > 0.0)} {
         error "the window must be wider than 0 s"
     }
-    set previous [lindex $times 0]
-    foreach time $times {
-        if {$time < $previous} {
-            error "time goes back at $time s"
-        }
-        set previous $time
-    }
+    forward $times
     set end [lindex $times end]
     if {$t0 < [lindex $times 0] || $t0 + $width > $end} {
         error "a window of [format %.4g $width] s from t0 = $t0 s does not fit in the record\
