@@ -9,6 +9,7 @@ vdd vdd 0 pwl(0 0 1m {vdd})
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * EN driver at the VDDL level
 ven_cmd en_cmd 0 pwl(0 1 1.2m 1 1.20005m 0 1.6m 0 1.60005m 1)

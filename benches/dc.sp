@@ -2,11 +2,12 @@ Legwake output level over load, dc bench
 
 .include $ROOT/top/legwake.spice
 
-* supplies and reference through its 1 kohm source
+* supplies and reference through its 1 kohm source, with 1 pF of pad
 vdd vdd 0 {vdd}
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 ven en 0 {vlogic}
 
 * SENSE tied to VOUT at the capacitor

@@ -25,6 +25,7 @@ vdd vdd 0 {vdd}
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * enable held high from the VDDL-level driver
 ven_cmd en_cmd 0 1

@@ -9,6 +9,7 @@ vdd vdd 0 pwl(0 2.7 200u 2.7 201u 3.6 300u 3.6 301u 2.7)
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * EN driver at the VDDL level, command edge at 10 us
 * The edge takes 100 ns. With a 10 or 20 ns edge the level shifter flips in its last few ns, and

@@ -2,11 +2,12 @@ Legwake load step 1 to 20 mA and back, transient bench
 
 .include $ROOT/top/legwake.spice
 
-* supplies and reference through its 1 kohm source
+* supplies and reference through its 1 kohm source, with 1 pF of pad
 vdd vdd 0 {vdd}
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * EN driver at the VDDL level, command edge at 10 us
 * The edge takes 100 ns. With a 10 or 20 ns edge the level shifter flips in its last few ns, and

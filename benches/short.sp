@@ -2,11 +2,12 @@ Legwake output short at 1 mA, transient bench
 
 .include $ROOT/top/legwake.spice
 
-* supplies and reference through its 1 kohm source
+* supplies and reference through its 1 kohm source, with 1 pF of pad
 vdd vdd 0 {vdd}
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * EN driver at the VDDL level, high from 10 us
 ven_cmd en_cmd 0 pwl(0 0 10u 0 10.1u 1)

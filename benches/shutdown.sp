@@ -4,11 +4,12 @@ Legwake shutdown current with EN low and the output discharged, transient bench
 
 .param esr=0.01
 
-* supplies and reference through its 1 kohm source
+* supplies and reference through its 1 kohm source, with 1 pF of pad
 vdd vdd 0 {vdd}
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * EN driver at the VDDL level, held low
 ven_cmd en_cmd 0 0

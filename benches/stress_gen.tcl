@@ -175,6 +175,7 @@ set deck [list \
     "vlog vddl 0 pwl(0 0 20u {vlogic})" \
     "vref vref_src 0 1.2" \
     "rref vref_src vref 1k" \
+    "cvrefpad vref 0 1p" \
     "" \
     "* EN driver at the VDDL level: enable at 50 us, shutdown at 400 us" \
     "ven_cmd en_cmd 0 pwl(0 0 50u 0 50.05u 1 400u 1 400.05u 0)" \

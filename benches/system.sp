@@ -10,6 +10,7 @@ vdd vdd 0 pwl(0 0 20u {vdd})
 vlog vddl 0 pwl(0 0 20u {vlogic} 1000u {vlogic} 1001u 0 1150u 0 1151u {vlogic})
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * EN driver at the VDDL level, so that it collapses with VDDL
 * enable at 50 us, low pulses of 1 us at 350 us and 5 us at 450 us, shutdown at 650 us,

@@ -179,3 +179,12 @@ the enable latch settled through an undefined state, and VOUT began at 77 mV ins
 typical (wake bench, sign-off run of 2026-12-25). Node sets on the latch (shift at VDD, run at 0
 V, en_hv_b at VDD, en_hv at 0 V) start it in shutdown, and the operating point converges again.
 The rows moved by less than 0.1%.
+
+Time step too small at the reference pin
+----------------------------------------
+
+One of 30 mismatch samples of the short bench at ff, -40 C, 3.6 V stopped on a too-small time step
+at the VREF node 16 us after the short's release (sign-off run of 2026-12-25). On the benches VREF
+was a 1 kohm source with only 20 fF of wire on the pin, a 30 ps node beside the slow nets around
+it. Every bench now puts 1 pF of pad capacitance on VREF, as it already did on EN, and the 30
+samples run.

@@ -14,6 +14,7 @@ cenb en_hv_b 0 60f
 * VREF from the chip's reference through 1 kohm, with a 10 mV step for the ib_lim loop
 vref vref_src 0 dc 1.2 ac 1 pwl(0 1.2 1.8m 1.2 1.80001m 1.21)
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 x1 vdd 0 vref en_hv en_hv_b ib_ea ib_pg ib_buf ib_lim legwake_bias
 

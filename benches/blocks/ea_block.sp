@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * The DC values hold the amplifier enabled for the operating point and the sweep. The transient
 * starts in shutdown and enables at 20 us.

@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 vlog vddl 0 {vlogic}
 vref vref_src 0 1.2
 rref vref_src vref 1k
+cvrefpad vref 0 1p
 
 * enable: off until 100 us, off again at 940 us
 * The edges are as fast as the level shifter's, with en_hv 2 ns behind en_hv_b at shutdown,
