@@ -213,7 +213,7 @@ Electrical characteristics
      - 
    * - End of the catch-up at the limit
      - after EN
-     - 20.9 us
+     - 23.6 us
      - 33.6 us
      - 17.6 us
      - 
@@ -292,7 +292,7 @@ limit_high).
      - 9.3 us
    * - PG rises after EN
      - 1 mA, 10 mohm (wake bench)
-     - 45.7 us
+     - 46.8 us
      - 72.5 us
      - 25.9 us
    * - PG delay after SENSE passes 1.104 V

@@ -132,7 +132,7 @@ at isense with a Tian probe.
      - 65.5 mA
      - 84.3 mA
    * - End of the catch-up after enable
-     - 20.9 us
+     - 23.6 us
      - 33.6 us
      - 17.6 us
 

@@ -39,7 +39,7 @@ sequencer come in release 0.3.
 ## Results
 
 Every row of the specification and of the project, with its limit and its worst figure over the
-corners. The figures come from the sign-off run of 2026-12-25 (`make signoff` on this tree), in
+corners. The figures come from the sign-off run of 2026-12-25 at 08:58 UTC (`make signoff` on this tree), in
 which the four drawn cells are simulated from their extracted layouts and the pass device and
 power-good comparator from their schematics; that is the source called extracted core below. The
 figures at every corner are in that run's `build/signoff/legwake/spec/table.md` and in the
@@ -83,8 +83,7 @@ The project's own rows, from the design review:
 Each drawn cell also passes the kit's DRC and LVS and one row of its block bench in a
 configuration of its own (`signoff/legwake_bias.toml`, `legwake_buffer.toml`, `legwake_ea.toml`,
 `legwake_switch.toml`); all four end SIGNOFF PASS in the same run. The whole sign-off, with the
-extraction of four cells, 30-sample mismatch runs and two planted faults, took 4 minutes 48
-seconds on 8 cores.
+extraction of four cells, 30-sample mismatch runs and two planted faults, took 5 minutes on 8 cores.
 
 The verdict of the regulator's configuration is SIGNOFF OPEN: what fails is the six rows of
 release 0.3, all listed in `signoff/pending`, which CI prints. The quiescent stretch row is
