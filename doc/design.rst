@@ -26,7 +26,7 @@ Blocks
        long start-up PMOS that is always on, enable switches that force the zero-current state,
        outputs ib_ea (3 uA), ib_pg (1 uA) and ib_buf (3 uA sunk). Beside it, ib_lim: a small
        amplifier forces VREF across 210 kohm of rppd, and the 5.7 uA is halved to 2.9 uA out
-     - 6 uA core, 7 uA out, 7 uA for ib_lim
+     - 6 uA core, 7 uA out, about 9 uA for ib_lim
    * - legwake_ea
      - Five-transistor OTA, 12 uA tail, NMOS pair 12 um by 0.6 um, PMOS mirror 0.3 um by
        0.5 um; soft start of 3 Mohm rhigh and 10 pF cmim from VREF through a series switch;
@@ -36,7 +36,7 @@ Blocks
      - PMOS follower (body on source) with a 30 uA PMOS source; the current limit: sense diode,
        copy, comparison node cmp with 0.5 pF and a 250 kohm zero, NMOS clamp onto ea_out, and
        a 60 uA gate boost while the limit acts
-     - 33 uA, plus the sense copy
+     - 36 uA (follower, and the copy of ib_lim), plus the sense copy
    * - legwake_switch
      - Level shifter from VDDL to VDD: an NMOS pull-down on EN against a 200 um long PMOS load
        gated by VDDL, a keeper on in shutdown only, a weak pull-down on EN, a 24 fF capacitor
@@ -53,8 +53,8 @@ Blocks
      - about 2.5 uA
 
 The quiescent current at typical is 73.5 uA (idle bench), against 60.9 uA in release 0.1. The
-difference is ib_lim with its amplifier and its mirror into the buffer (about 10 uA), and the
-start-up pull-up.
+difference, about 12 uA, is ib_lim with its amplifier, the buffer's copy of it, and the start-up
+pull-up.
 
 Pass device
 -----------
@@ -350,6 +350,8 @@ limit_high sit there.
 Known limits of this release
 ----------------------------
 
-The quiescent current (73.5 uA) misses the 50 uA stretch row. Several devices see more than the
+The quiescent current (73.5 uA) misses the 50 uA stretch row. Some benches find their operating
+point only through ngspice's transient fallback (see the design failures); at slow_cold the wake
+bench starts with VOUT at 56 mV instead of 0 V. Several devices see more than the
 3.3 V rating of HV gates at the 3.6 V rail (see the datasheet). The pass device and the
 power-good comparator are not drawn, and the routes between cells are estimates.

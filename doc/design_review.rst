@@ -204,7 +204,7 @@ ran no simulation (R18 to R22).
      - A restart after a short EN-low pulse at 20 mA, with a limit whose reference is still
        starting, holds the pass device below the load.
      - The clamp draws its current from a copy of ib_lim, so the limit can act only once ib_lim
-       is up, and cmp is cleared in shutdown.
+       is up, and cmp's capacitor is cleared in shutdown.
      - system bench, short_pulse_droop_mv and long_pulse_droop_mv after the 1 us and 5 us
        pulses, and its failure count.
    * - R22

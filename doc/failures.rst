@@ -177,8 +177,12 @@ With the drawn cells extracted, the wake, short and shutdown benches, which star
 VDD up, no longer found an operating point. ngspice fell back to a transient operating point,
 the enable latch settled through an undefined state, and VOUT began at 77 mV instead of 0 V at
 typical (wake bench, sign-off run of 2026-12-25). Node sets on the latch (shift at VDD, run at 0
-V, en_hv_b at VDD, en_hv at 0 V) start it in shutdown, and the operating point converges again.
-The rows moved by less than 0.1%.
+V, en_hv_b at VDD, en_hv at 0 V) start it in shutdown, and the operating point converges again
+at typical and fast_hot. The rows moved by less than 0.1%. At slow_cold the wake bench still
+needs ngspice's transient fallback, and VOUT starts at 56 mV there (CI run of 2026-12-25); node
+sets on the gate, ea_out, the bias and vref_ss as well did not change that. The short bench at
+ff, -40 C and the load_step, idle and pg_block benches also take the fallback, which signoff
+notes; their figures are read well after the start, in regulation.
 
 Time step too small at the reference pin
 ----------------------------------------
