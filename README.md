@@ -83,7 +83,8 @@ The project's own rows, from the design review:
 Each drawn cell also passes the kit's DRC and LVS and one row of its block bench in a
 configuration of its own (`signoff/legwake_bias.toml`, `legwake_buffer.toml`, `legwake_ea.toml`,
 `legwake_switch.toml`); all four end SIGNOFF PASS in the same run. The whole sign-off, with the
-extraction of four cells, 30-sample mismatch runs and two planted faults, took 5 minutes on 8 cores.
+extraction of four cells, 30-sample mismatch runs and two planted faults, took 5 minutes on 8 cores. `.ci/run` on a clean clone of the same tree, with
+an empty HOME, gave the same table and ended `6 passed, 0 failed` in 6 minutes.
 
 The verdict of the regulator's configuration is SIGNOFF OPEN: what fails is the six rows of
 release 0.3, all listed in `signoff/pending`, which CI prints. The quiescent stretch row is
