@@ -167,7 +167,8 @@ Layout
 ------
 
 Each drawn cell is one Magic script in ``layout/`` that places the kit's device generators and
-draws its own wires (``make layout``). ``make layout-plots`` writes the pictures below.
+draws its own wires (``make layout``); the amplifier and bias scripts share their painting
+helpers in ``scripts/paint.tcl``. ``make layout-plots`` writes the pictures below.
 
 .. list-table::
    :header-rows: 1

@@ -1,24 +1,7 @@
 # Legwake error amplifier layout from the kit's device generators
 
 # coordinates in um; metal3 runs across, metal4 up and down
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
+source [file join [file dirname [info script]] .. scripts paint.tcl]
 
 # one 0.19 um cut in 0.3 x 0.48 um pads, upright or lying, which meet the metals' minimum area
 proc via {cut x y {lying 0}} {
