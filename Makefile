@@ -2,12 +2,15 @@
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout benches characterise crossings datasheet tests signoff test plots layout-plots clean
+.PHONY: all netlist logic layout benches characterise crossings datasheet flow tests signoff test plots layout-plots clean
 
 all: netlist
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
+
+logic:
+	$(TCLSH) scripts/logic.tcl
 
 layout:
 	$(TCLSH) scripts/layout.tcl
@@ -24,10 +27,13 @@ crossings: netlist layout
 datasheet: netlist
 	$(TCLSH) scripts/datasheet.tcl
 
+flow:
+	$(TCLSH) scripts/flow.tcl
+
 tests:
 	$(TCLSH) tests/run.tcl
 
-signoff: netlist layout
+signoff: netlist logic layout
 	$(TCLSH) scripts/signoff.tcl $(CONFIGS)
 
 test: tests signoff

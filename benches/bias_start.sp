@@ -12,7 +12,7 @@ rref vref_src vref 1k
 cvrefpad vref 0 1p
 
 * EN driver at the VDDL level
-ven_cmd en_cmd 0 pwl(0 1 1.2m 1 1.20005m 0 1.6m 0 1.60005m 1)
+ven_cmd en_cmd 0 pwl(0 1 1.2m 1 1.200001m 0 1.6m 0 1.600001m 1)
 ben en_drv 0 v=v(vddl)*v(en_cmd)
 rdrv en_drv en 100
 cenpad en 0 1p

@@ -12,9 +12,7 @@ rref vref_src vref 1k
 cvrefpad vref 0 1p
 
 * EN driver at the VDDL level, command edge at 10 us
-* The edge takes 100 ns. With a 10 or 20 ns edge the level shifter flips in its last few ns, and
-* gear integration can stop there on a too-small timestep.
-ven_cmd en_cmd 0 pwl(0 0 10u 0 10.1u 1)
+ven_cmd en_cmd 0 pwl(0 0 10u 0 10.001u 1)
 ben en_drv 0 v=v(vddl)*v(en_cmd)
 rdrv en_drv en 100
 cenpad en 0 1p

@@ -10,7 +10,7 @@ rref vref_src vref 1k
 cvrefpad vref 0 1p
 
 * EN driver at the VDDL level, high from 10 us
-ven_cmd en_cmd 0 pwl(0 0 10u 0 10.1u 1)
+ven_cmd en_cmd 0 pwl(0 0 10u 0 10.001u 1)
 ben en_drv 0 v=v(vddl)*v(en_cmd)
 rdrv en_drv en 100
 cenpad en 0 1p

@@ -178,7 +178,7 @@ set deck [list \
     "cvrefpad vref 0 1p" \
     "" \
     "* EN driver at the VDDL level: enable at 50 us, shutdown at 400 us" \
-    "ven_cmd en_cmd 0 pwl(0 0 50u 0 50.05u 1 400u 1 400.05u 0)" \
+    "ven_cmd en_cmd 0 pwl(0 0 50u 0 50.001u 1 400u 1 400.001u 0)" \
     "ben en_drv 0 v=v(vddl)*v(en_cmd)" \
     "rdrv en_drv en 100" \
     "cenpad en 0 1p" \

@@ -1,4 +1,4 @@
-Legwake datasheet, release 0.2
+Legwake datasheet, release 0.3
 ==============================
 
 Legwake is a 1.2 V, 20 mA low-dropout regulator on IHP SG13G2 for a logic domain that is powered
@@ -11,7 +11,9 @@ power-good comparator from their schematics with estimated wire loads. The corne
 (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives at their worst case) and fast_hot (ff,
 3.6 V, 125 C, passives at their best case). The figures of rows come from the sign-off run
 (``make signoff``, 2026-12-25); the others from the run folders of the same sign-off run or from
-``make datasheet`` of the same day, as named in each table.
+``make datasheet`` of the same day, as named in each table. The error budget, the power-good
+figures and the load-step and short plots are new in this release and come from ``make
+datasheet`` of 2026-12-25, on the same circuit as the sign-off run.
 
 Ports
 -----
@@ -74,6 +76,57 @@ The current limit holds the pass current at 60 to 75 mA over the corners (a sens
 and bounds the cold-start inrush. The limit acts within about 0.2 us, so the first microsecond of
 a short carries a peak, given below. An EN-low pulse of 1 us is shorter than the level shifter's
 shutdown delay at slow_cold and does not reach the regulator there.
+
+Note that at slow_cold the limit is not stable where it hands back to the main loop. An overload
+that holds VOUT between about 1.1 and 1.17 V with the limit acting (a load near 20 ohm) makes the
+supply current oscillate near 15 MHz between about 51 and 66 mA, and the climb after a short is
+released rings for about 1 us. This is open in this release (row limit_handover, pending).
+
+Power-good
+~~~~~~~~~~
+
+PG compares SENSE with two taps of an rhigh divider on VREF and is held low in shutdown. The
+comparator is a schematic in this release. The table gives the figures of its block testbench,
+which drives SENSE through 10 kohm and 1 pF and loads PG with 50 fF.
+
+.. list-table:: Power-good comparator (pg_block bench, make datasheet of 2026-12-25, schematic comparator, no mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Rising threshold
+     - SENSE ramped at 1 V/ms
+     - 1.104 V
+     - 1.103 V
+     - 1.104 V
+   * - Falling threshold
+     - SENSE ramped at 1 V/ms
+     - 1.020 V
+     - 1.020 V
+     - 1.018 V
+   * - Delay to PG high
+     - SENSE stepped to 50 mV above the rising threshold
+     - 0.73 us
+     - 0.49 us
+     - 0.95 us
+   * - Delay to PG low
+     - SENSE stepped to 50 mV below the falling threshold
+     - 0.29 us
+     - 0.28 us
+     - 0.33 us
+   * - Current
+     - VDD, VREF and VDDL, with the 1 uA bias
+     - 2.3 uA
+     - 2.1 uA
+     - 2.8 uA
+
+With mismatch the thresholds stay within 1.096 to 1.111 V rising and 1.011 to 1.027 V falling,
+as mean and three sigma of 30 samples at typical (sign-off run, rows pg_rise_offset and
+pg_fall_offset). At wake-up SENSE crosses the rising threshold slowly, with little overdrive,
+so PG follows 1.8 to 2.2 us later (wake bench, in the further figures below).
 
 Electrical characteristics
 --------------------------
@@ -334,8 +387,77 @@ in the sign-off run:
      - -21.5
      - -12.8
 
-The mismatch of the amplifier moves the output by about 5 mV at one sigma (30 samples at each
-corner).
+The mismatch of the amplifier moves the output by 4.9 to 5.2 mV at one sigma (30 samples at each
+corner, see the error budget below).
+
+Output error budget
+-------------------
+
+The output must stay within 1.2 V plus or minus 3% (36 mV), untrimmed, from 0 to 20 mA and with
+mismatch, at every corner. The budget splits that error into four terms at each corner. Each
+comes from the budget bench, which has the circuit, load and start of the dc bench behind the
+output rows, run by ``make datasheet`` on 2026-12-25 with the extracted core. The terms are:
+
+- Systematic offset: VOUT at 1 mA without mismatch, less 1.2 V. It includes the drop of the VREF
+  pin current (0.4 to 1.0 uA, drawn by the power-good divider) across the bench's 1 kohm
+  reference source, 0.4 to 1.0 mV.
+- Random offset: three times the standard deviation of VOUT at 1 mA over 30 mismatch samples.
+  The samples have the seeds of the sign-off run, so they are the dc bench's 30 draws there (VOUT
+  at 20 mA equals the dc bench's lowest output in every sample).
+- Load regulation: VOUT at 20 mA less VOUT at 0 mA, without mismatch, at the corner's supply.
+- Line regulation: the change of VOUT while VDD is swept from 2.7 to 3.6 V at the corner's
+  process and temperature, without mismatch. It is taken at 1 mA and at 20 mA, and the table
+  gives the larger, which is the one at 20 mA at every corner.
+
+.. list-table:: Untrimmed error budget of VOUT in mV (budget bench, make datasheet of 2026-12-25, extracted core)
+   :header-rows: 1
+
+   * - Term
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Systematic offset, 1 mA
+     - -3.3
+     - -7.3
+     - +3.7
+   * - Random offset, 3 sigma of 30 samples
+     - 14.9
+     - 14.6
+     - 15.5
+   * - Load regulation, 0 to 20 mA
+     - -10.3
+     - -9.8
+     - -15.6
+   * - Line regulation, VDD 2.7 to 3.6 V
+     - +1.1
+     - +1.4
+     - +0.6
+   * - Sum of magnitudes
+     - 29.5
+     - 33.1
+     - 35.5
+   * - Limit
+     - 36
+     - 36
+     - 36
+
+The sum counts every term as if it fell on the same side, and it stays within 36 mV at every
+corner, with 0.5 mV to spare at fast_hot. That corner is the tightest because its unloaded
+output sits highest (1.211 V, with the bleed as its only load) and its load regulation is the
+largest. The sum is a bound rather than the output's real extremes, since at fast_hot the offset
+at 1 mA and the load regulation have opposite signs. The output rows take the lowest and highest
+output over load with mismatch, and they hold with 7.1 mV (output_low, slow_cold) and 10.1 mV
+(output_high, fast_hot) to spare.
+
+The standard deviation of VOUT moves by less than 0.1 mV between 0 and 20 mA. Systematic offset
+and load regulation take 13.6 to 19.3 mV together, more than the 12 mV that the architecture's
+budget gave them (Legwake architecture, Budgets), and that budget's margin covers the
+difference. The line_step bench's 2.8 mV at slow_cold (further figures above) is larger than the
+1.4 mV here, because it reads its 2.7 V level 180 to 190 us after the enable, when the soft start
+(a 27 us time constant at that corner) is still about 1.4 mV short of VREF.
+
+``make datasheet`` writes the table to ``build/datasheet/budget.txt`` with the run folders of
+each corner, and the figures of the runs without mismatch to ``build/datasheet/budget_figures.txt``.
 
 Voltage stress
 --------------
@@ -352,8 +474,110 @@ shutdown, and the follower. No device sees more than the rail by more than 91 mV
 stress_over_vdd: 87, 82 and 91 mV at typical, slow_cold and fast_hot). This release clamps none
 of the switch drives, so the difference between the 3.6 V rail and the 3.3 V rating stands.
 
+The timed model against the transistors
+---------------------------------------
+
+``legwake_model`` (model/legwake_model.sv) is a timed real-number SystemVerilog model of wake-up,
+load response and PG for system simulation in Icarus. Its parameters come from block runs of the
+model bench at each corner on the extracted core, and the bench runs the transistors' own wake
+and load step beside it. The wake-up time is a row (model_agreement, 10% or less); the inrush and
+the undershoot are printed for comparison only.
+
+.. list-table:: Model against transistors (model bench, signoff sim runs of 2026-12-25, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Wake-up to 2% at 1 mA, model / transistors
+     - 68.5 / 68.1 us
+     - 108.2 / 106.6 us
+     - 37.6 / 37.3 us
+   * - Wake-up error
+     - 0.7%
+     - 1.5%
+     - 1.0%
+   * - Largest 1 us mean of the supply current at wake-up, model / transistors
+     - 66.9 / 76.2 mA
+     - 60.1 / 65.5 mA
+     - 74.0 / 84.3 mA
+   * - Undershoot, 1 to 20 mA in 1 us, model / transistors
+     - 6.7 / 6.3 mV
+     - 6.8 / 6.3 mV
+     - 8.6 / 8.1 mV
+
+The model's inrush reads about 10% low because it clamps at the limit at once, while the
+transistors' limit overshoots as it engages.
+
+Wake-up sequencer
+-----------------
+
+``legwake_seq`` (rtl/legwake_seq.sv) is a small sequencer in sg13g2_stdcell on VDDL that drives
+EN from a request and filters PG over 16 cycles of a 1 MHz clock. req and pg are synchronized by
+two flip-flops each. en rises after req (16 cycles after a reset at the earliest), ready follows
+PG once PG has held a new level for 16 cycles, ready falls at once when req falls and en one
+cycle later, en stays low for at least 16 cycles, and the PG filter is cleared whenever en falls.
+fault rises, and en falls, if ready has not risen 250 cycles after en, until req is withdrawn.
+
+.. list-table:: Sequencer ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active, released by the chip's reset synchronizer on clk
+   * - req
+     - input
+     - request to run the regulator, asynchronous
+   * - pg
+     - input
+     - the regulator's PG, asynchronous
+   * - en
+     - output
+     - the regulator's EN
+   * - ready
+     - output
+     - PG filtered over 16 cycles, while en is high
+   * - fault
+     - output
+     - no ready 250 cycles after en
+
+.. list-table:: Sequencer results (sign-off run of 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Failed checks of the bench around the timed model, RTL and gate level (sequencer_bench)
+     - 0
+     - 0
+   * - Outputs unknown after reset, RTL and gate level (sequencer_reset)
+     - 0
+     - 0
+   * - Worst setup slack at the slow and fast corners, 5% derate (flow_setup)
+     - 9.35 ns
+     - 0 ns or more
+   * - Worst hold slack at the slow and fast corners, 5% derate (flow_hold)
+     - 0.118 ns
+     - 0 ns or more
+   * - Routing violations (flow_routing)
+     - 0
+     - 0
+
+Synthesis gives 95 cells, 26 of them flip-flops. The worst setup slack is the 10 ns bound on
+the asynchronous inputs to their first flip-flop, and the worst hold slack is the removal check
+of rst_n at the fast corner.
+
 Plots
 -----
+
+``make plots`` draws these from the run folders of the sign-off run and of ``make datasheet``.
 
 .. figure:: plots/wake.png
 
@@ -368,3 +592,19 @@ Plots
 
    Closed-loop drive floor at slow, 125 C and 2.7 V, same run. VOUT falls 1% below its 20 mA
    value where the pass gate is 325 mV below its 20 mA level.
+
+.. figure:: plots/load_step.png
+
+   Load step from 1 to 20 mA and back with 1 us edges, 10 mohm, at the three corners
+   (load_step_trace bench, ``make datasheet`` of 2026-12-25, extracted core). The bench is the
+   load_step bench with its waveforms written out, and gives the same undershoot (6.3, 6.2 and
+   8.1 mV).
+
+.. figure:: plots/short.png
+
+   Short through 0.1 ohm on VOUT from 250 to 350 us while running at 1 mA, 10 mohm, at the three
+   corners (short_trace bench, ``make datasheet`` of 2026-12-25, extracted core). The bench is the
+   short bench with its waveforms written out. After the peak of the first microsecond the limit
+   holds 67, 60 and 74 mA, and after the release VOUT climbs back at the limit's current. At
+   slow_cold the supply current rings by about 17 mA peak to peak at about 15 MHz for the last
+   microsecond of that climb (VOUT from 1.12 to 1.18 V), before the limit lets go.

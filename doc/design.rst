@@ -348,10 +348,123 @@ trip points stay within 1.099 to 1.105 V rising and 1.015 to 1.021 V falling. Th
 lowest at ss, 125 C, 2.7 V and highest at ff, -40 C, 3.6 V, so the mismatch rows limit_low and
 limit_high sit there.
 
+Timed model
+-----------
+
+``legwake_model`` (model/legwake_model.sv) is a real-number SystemVerilog module that steps every
+20 ns in Icarus. It takes en, the load current and VDD, and gives VOUT and PG. When en rises, the
+bias comes up after ``bias_start``, and vref_ss starts from the output that is there (shutdown
+holds it at SENSE) and rises towards VREF with the soft-start time constant. The loop is open
+until vref_ss or VOUT passes ``pair_on``, the level where the input pair conducts. After that the
+pass current follows the error through a transconductance that rises with load, read from the
+loop's unity-gain frequency at 0, 1, 5 and 20 mA on the 1 uF, and it is capped at the current
+limit, so a cold start charges the capacitor at the limit until VOUT meets vref_ss. PG rises above
+its rising threshold once vref_ss has passed the rising tap, and falls below its falling
+threshold, each after its own delay.
+
+The model bench (scripts/model.tcl, a command bench) runs at each corner on the netlists that
+signoff supplies, so the drawn cells are extracted. Three decks give the parameters:
+``benches/model/held.sp`` (VOUT held by a source: bias start, soft-start time constant, pair
+turn-on level, the limit at 0 and 1 V, the bleed), ``loop.sp`` (Tian loop gain at four loads)
+and ``pg.sp`` (thresholds and delays). The bench writes them to a parameter file, runs the model
+on a wake at 1 mA and a 1 to 20 mA step, runs the transistors' own wake and step in
+``regulator.sp``, and measures both with the same procedures of scripts/measure.tcl.
+
+.. list-table:: Model against transistors (model bench, signoff sim runs of 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Wake-up to 2%, model / transistors
+     - 68.5 / 68.1 us
+     - 108.2 / 106.6 us
+     - 37.6 / 37.3 us
+   * - Wake-up error (row model_agreement, 10% or less)
+     - 0.7%
+     - 1.5%
+     - 1.0%
+   * - Largest 1 us mean of the supply current at wake-up, model / transistors
+     - 66.9 / 76.2 mA
+     - 60.1 / 65.5 mA
+     - 74.0 / 84.3 mA
+   * - Undershoot, 1 to 20 mA in 1 us, model / transistors
+     - 6.7 / 6.3 mV
+     - 6.8 / 6.3 mV
+     - 8.6 / 8.1 mV
+
+The model's inrush reads about 10% below the transistors', because the model clamps at the limit
+at once while the transistors' limit overshoots as it engages. The row model_inrush holds the
+model's inrush at 100 mA. The planted fault ib_lim_mirror_wide makes the ib_lim output mirror four
+times too wide in the schematic and in the layout; ib_lim rises from 2.9 to 11.8 uA and the
+model's inrush to 266 mA at typical, so the row catches it.
+
+Wake-up sequencer
+-----------------
+
+``legwake_seq`` (rtl/legwake_seq.sv) runs on VDDL from the 1 MHz clock. req and pg pass through
+two-flop synchronizers. en rises after req, and ready follows PG once PG has held a new level for
+16 cycles. When req falls, ready falls at once and en one cycle later; en then stays low for at
+least 16 cycles, also after a reset, and the PG filter is held clear while en is low, so a
+restart needs 16 fresh cycles of PG. If ready has not risen 250 cycles after en, fault rises and
+en falls until req is withdrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active, from the chip's reset synchronizer on clk
+   * - req
+     - input
+     - asynchronous request to run the regulator
+   * - pg
+     - input
+     - the regulator's PG, asynchronous
+   * - en
+     - output
+     - the regulator's EN
+   * - ready
+     - output
+     - PG filtered over 16 cycles, while en is high
+   * - fault
+     - output
+     - no ready 250 cycles after en
+
+Its bench (benches/logic/sequencer_tb.sv) runs the sequencer with the timed model in Icarus and
+checks a normal wake, PG glitches of 15 and 17 cycles in both directions, req withdrawn during
+wake-up, req pulses of 1 and 5 cycles, a re-enable within 16 cycles of a release and the time-out,
+on the RTL and on the synthesised gate-level netlist. The reset test fails on any output that is
+unknown after reset. The planted fault seq_filter_kept keeps the filter while en is low, and the
+bench counts 20 failures with it.
+
+Synthesis (``make logic``, Yosys on the typical Liberty) gives 95 cells, 26 of them flip-flops.
+The flow bench runs the stock OpenROAD flow on the platform ihp-sg13g2 with the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and 5% derates. The asynchronous inputs are
+bounded to 10 ns to their first flip-flop, which is also the worst setup slack, and rst_n is
+timed as an output of the chip's reset synchronizer.
+
+The system bench runs the whole regulator with the synthesised sequencer at transistor level,
+from the kit's stdcell netlist on VDDL, with the clock, reset and request through 1 kohm. It
+costs about 7 s of CPU for each us of simulated time (see the design failures), so it covers
+power-up, reset, request, wake, a load step and the release at every corner, and the sequence
+bench covers the enable pulses, the restart with the output charged and the loss of VDDL with EN
+from the bench.
+
 Known limits of this release
 ----------------------------
 
-The quiescent current (73.5 uA) misses the 50 uA stretch row. Some benches find their operating
+At slow_cold the current limit is unstable where it hands back to the main loop: with VOUT held
+between about 1.1 and 1.17 V by an overload (a load near 20 ohm), the limit oscillates near
+15 MHz (row limit_handover, pending; see the design failures). The quiescent current (73.5 uA)
+misses the 50 uA stretch row. Some benches find their operating
 point only through ngspice's transient fallback (see the design failures); at slow_cold the wake
 bench starts with VOUT at 56 mV instead of 0 V. Several devices see more than the
 3.3 V rating of HV gates at the 3.6 V rail (see the datasheet). The pass device and the

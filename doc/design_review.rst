@@ -3,7 +3,8 @@ Design review
 
 The plan was read, before any circuit was drawn, by readers who had no part in it. They worked
 concrete cases by hand from the process specification and the kit's model files, and each fault
-below came with its failing case. A second reading of the plan later added R13. The table keeps
+below came with its failing case. A second reading of the plan later added R13, and the
+runs of release 0.3 added R23. The table keeps
 each case with the fix now in the design and the bench or test that covers it. Rows and benches
 are those of ``signoff/legwake.toml``; a case whose part comes in a later release names that
 release and stands in ``signoff/pending``.
@@ -69,10 +70,12 @@ release and stands in ``signoff/pending``.
      - A 1 to 5 us EN-low pulse at 20 mA. With the soft-start capacitor discharged, vref_ss
        restarts from 0 V and VOUT collapses while the pass device waits for the pair to conduct.
      - In shutdown vref_ss is held at SENSE (MS2 in legwake_ea), so a restart ramps from the
-       output that is still there. The sequencer half of the fix comes with the sequencer in
-       release 0.3.
-     - system bench with 1 us and 5 us EN-low pulses at 20 mA, rows function_typical and
-       function; sequencer bench pending for release 0.3.
+       output that is still there. legwake_seq clears its pg filter whenever en falls and holds
+       en low for at least 16 cycles, so ready needs 16 fresh cycles of PG after every restart.
+     - system bench, driven by the synthesised sequencer at transistor level, with a 1 us
+       request pulse at 20 mA (rows function_typical and function); sequencer bench with 1 and
+       5 cycle request pulses (row sequencer_bench) and the planted fault that keeps the filter
+       while en is low.
    * - R7
      - serious
      - Re-enable after a short off-time with the output still charged. PG sees SENSE above its
@@ -205,10 +208,20 @@ ran no simulation (R18 to R22).
        starting, holds the pass device below the load.
      - The clamp draws its current from a copy of ib_lim, so the limit can act only once ib_lim
        is up, and cmp's capacitor is cleared in shutdown.
-     - system bench, short_pulse_droop_mv and long_pulse_droop_mv after the 1 us and 5 us
-       pulses, and its failure count.
+     - system bench, pulse_droop_after_mv after the request pulse at 20 mA, and its failure
+       count.
    * - R22
      - low
      - The wake budget added the catch-up at the limit to four time constants.
      - The catch-up overlaps the ramp; the wake bench prints when it ends.
      - wake bench, catchup_end_us at every corner and in the crossings.
+   * - R23
+     - medium
+     - The plan gave the system bench with the sequencer at transistor level at most 5 minutes.
+       Its 95 stdcells are 1,100 PSP devices, and with the 50 ns steps that the clock edges
+       inside the wake-up need, the whole sequence of 1.3 ms would take over two hours a corner.
+     - The system bench runs power-up, reset, request, wake, load step and release with the
+       sequencer (205 us, about 25 minutes a corner). The enable pulses, the restart with the
+       output charged and the loss of VDDL run in the sequence bench with EN from the bench.
+     - rows function_typical and function (system bench) and sequence (sequence bench), at every
+       corner.

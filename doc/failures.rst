@@ -76,11 +76,17 @@ ea_out, and runs down to no load. No sample needs the fallback since.
 Time step too small at a sharp EN edge
 --------------------------------------
 
-With EN edges of 5 to 20 ns, ngspice stopped on a too-small time step a few ns after the edge,
-at one corner or another (nodes vref, en or the bias start node). Changing either long device
-of the level shifter, or the simulator's tolerances, moved the failure rather than removing it,
-so it is numerical and not a fault of the circuit. The benches drive EN with 50 ns (system,
-bias_start) or 100 ns (the others) edges, which ran at every corner.
+With EN edges of 2 to 20 ns, ngspice stopped on a too-small time step a few ns after the edge,
+at one corner or another, naming the nodes vref or en. Release 0.1 moved its benches to 50 and
+100 ns edges. The cause was the level shifter's shift node. It had only the device capacitances
+of MN1, MP1 and MPK, and when EN crossed MN1's threshold the latch through MPK and the run
+inverter flipped with nothing to limit its slew. We ran the tree in which the benches first
+landed as it was and with only the 14 fF cmim (CP1) from VDD to shift added. With 2 ns edges its
+wake and system benches stopped at slow_cold and fast_hot (the system bench at typical too)
+without CP1, and ran at all three corners with it (schematic runs of 2026-12-25). CP1 came in for power-up, so the benches had kept their slow edges
+after the cause was gone. CP1 is 24 fF in the drawn switch, every bench now drives EN with a
+1 ns command edge through 100 ohm and 1 pF, and the system bench takes EN straight from the
+sequencer's flip-flop.
 
 Cold-start inrush above 100 mA with the first current limit
 -----------------------------------------------------------
@@ -192,3 +198,37 @@ at the VREF node 16 us after the short's release (sign-off run of 2026-12-25). O
 was a 1 kohm source with only 20 fF of wire on the pin, a 30 ps node beside the slow nets around
 it. Every bench now puts 1 pF of pad capacitance on VREF, as it already did on EN, and the 30
 samples run.
+
+Ready back for one cycle after a one-cycle request dip
+------------------------------------------------------
+
+The first cut of legwake_seq registered ready from req and the filtered PG alone. After a req dip
+of one cycle, req was back by the time en fell, so ready rose again for one cycle while en was
+going low (sequencer bench, first RTL). ready now also needs en to stay high in the next cycle.
+
+Time step too small in the system bench with the sequencer
+----------------------------------------------------------
+
+With the synthesised sequencer from the kit's stdcell netlist driving EN, the system bench
+stopped on a too-small time step at a rising clock edge inside the wake-up (39.5 us, 44.5 us,
+51.5 us and 54.5 us in different runs, named nodes clk or vref) at typical and slow_cold. A
+larger Newton iteration limit, a larger gmin, a slower or stiffer clock net and a clock without
+breakpoints all moved the stop rather than removing it. A step limit of 20 or 50 ns removed it:
+the stop came after a step of up to 0.3 us, from which the predictor was too far off for the
+waking regulator and the flip-flops at once. The system bench runs with 50 ns steps. That and the
+1,100 PSP devices of the 95 cells cost about 7 s of CPU for each us of simulated time, against
+0.02 s without the sequencer, so the sequence that runs with the logic is power-up, reset,
+request, wake, load step and release (205 us). The enable pulses, the restart with the output
+charged and the loss of VDDL run in the sequence bench, with EN from the bench at the VDDL level.
+
+Current limit unstable at its hand-over at slow_cold
+----------------------------------------------------
+
+The short_trace bench showed the supply current ringing at about 15 MHz and 17 mA peak to peak
+for about 1 us at slow_cold, where VOUT climbs from 1.12 to 1.18 V after a short is released. The
+limit_loop bench with VOUT held at 1.1 and 1.15 V gives -24 and -40 degrees there, and a 20 ohm
+load at slow_cold (VOUT near 1.13 V with the limit acting) keeps the supply current oscillating
+between 51 and 66 mA (runs of 2026-12-25, extracted core). Near 1.15 V the amplifier is close to
+balance, cmp sits at 0.85 V, and the gate boost (MGI, MGL, MB3, MB4) is half on, so its fast path
+to the gate carries the loop. The attempts are recorded in the pending list under
+limit_handover; none closed it in this release.

@@ -1,0 +1,51 @@
+Legwake load step 1 to 20 mA and back, transient bench with its waveforms for the datasheet
+
+.include $ROOT/top/legwake.spice
+
+.param esr=0.01
+
+* supplies and reference through its 1 kohm source, with 1 pF of pad
+vdd vdd 0 {vdd}
+vlog vddl 0 {vlogic}
+vref vref_src 0 1.2
+rref vref_src vref 1k
+cvrefpad vref 0 1p
+
+* EN driver at the VDDL level, command edge at 10 us
+ven_cmd en_cmd 0 pwl(0 0 10u 0 10.001u 1)
+ben en_drv 0 v=v(vddl)*v(en_cmd)
+rdrv en_drv en 100
+cenpad en 0 1p
+
+* SENSE tied to VOUT at the capacitor
+x1 vdd 0 vddl vref en vout vout pg legwake
+cout vout cesr 1u
+resr cesr 0 {esr}
+cpg pg 0 1p
+
+* electronic load: 1 mA through the wake-up, 20 mA from 200 to 300 us, 1 us edges
+vset set 0 pwl(0 1m 200u 1m 201u 20m 300u 20m 301u 1m)
+bload vout 0 i=v(set)*min(1, max(v(vout), 0)/0.5)
+
+.ic v(vout)=0
+
+.control
+set num_threads=1
+save v(vout) v(set)
+tran 10n 400u 0 0.1u
+
+* load current as drawn, in mA
+let load_ma = v(set)*1e3
+wrdata load_step.dat v(vout) load_ma
+
+* the load_step bench's two figures, to tie the plot to its row
+meas tran vout_1ma_v find v(vout) at=200u
+meas tran vout_low_v min v(vout) from=200u to=300u
+let undershoot = (vout_1ma_v - vout_low_v)*1e3
+echo "undershoot_mv = $&undershoot"
+meas tran vout_20ma_v find v(vout) at=300u
+meas tran vout_high_v max v(vout) from=300u to=400u
+let overshoot = (vout_high_v - vout_20ma_v)*1e3
+echo "overshoot_mv = $&overshoot"
+.endc
+.end

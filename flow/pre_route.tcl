@@ -1,0 +1,3 @@
+# Fillers
+filler_placement $::env(FILL_CELLS)
+check_placement

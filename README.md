@@ -9,11 +9,14 @@ amplifier's gain is held near 34 dB and every other pole sits above the loop's c
 follows the output-pole compensation of Guruprasad and Shama, "Area Efficient, Low Quiescent
 Current and Low Dropout Voltage Regulator Using 180nm CMOS Technology", section 2.
 
-This is release 0.2. The error amplifier, buffer, bias and enable switch are drawn in Magic and
-simulated from their extracted layouts; the pass device and the power-good comparator stay
-schematics with estimated wire loads. A current limit from a sense finger of the pass device
-holds a short on VOUT, and a cold start, to about 60 to 75 mA. The timed model and the wake-up
-sequencer come in release 0.3.
+This is release 0.3, which completes the specification. The error amplifier, buffer, bias and
+enable switch are drawn in Magic and simulated from their extracted layouts; the pass device and
+the power-good comparator stay schematics with estimated wire loads. A current limit from a
+sense finger of the pass device holds a short on VOUT, and a cold start, to about 60 to 75 mA.
+A timed SystemVerilog model of wake-up and load response takes its parameters from block
+simulations at each corner, and the wake-up sequencer `legwake_seq` (SystemVerilog on
+sg13g2_stdcell) drives EN in the whole-circuit bench at transistor level. The datasheet carries
+the untrimmed error budget of output accuracy.
 
 ```
  EN (VDDL) --> legwake_switch --> en_hv, en_hv_b to every block; pull-ups on ea_out and gate
@@ -58,11 +61,12 @@ datasheet.
 | shutdown_current | at most 2 uA | 0.61 uA | fast_hot | extracted core |
 | psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 47.0 dB | slow_cold | extracted core |
 | quiescent_stretch (stretch) | at most 50 uA | 73.5 uA, missed | typical | extracted core |
-| function_typical, function | 0 failed checks | 0 | every corner | extracted core |
+| function_typical, function (with the sequencer at transistor level) | 0 failed checks | 0 | every corner | extracted core and the kit's stdcells |
 | bias_startup | at least 1 uA | 2.25 uA | slow_cold | extracted core |
-| model_agreement | at most 10 % | not built (release 0.3) | | |
-| sequencer_bench, sequencer_reset | 0 | not built (release 0.3) | | |
-| flow_setup, flow_hold, flow_routing | slack 0 ns or more, 0 violations | not built (release 0.3) | | |
+| model_agreement (model against transistors, wake-up) | at most 10 % | 1.5 % | slow_cold | model, and extracted core |
+| sequencer_bench, sequencer_reset | 0 | 0 and 0 | RTL and gate level | logic in Icarus |
+| flow_setup, flow_hold | slack 0 ns or more | 9.35 ns, 0.118 ns | slow and fast Liberty, 5% derate | routed sequencer |
+| flow_routing | 0 violations | 0 | | routed sequencer |
 
 The project's own rows, from the design review:
 
@@ -79,6 +83,10 @@ The project's own rows, from the design review:
 | pg_fall_offset (30 samples) | 1.005 to 1.035 V | 1.011 to 1.027 V | typical | schematic comparator |
 | pg_rise_offset (30 samples) | 1.089 to 1.119 V | 1.096 to 1.111 V | typical | schematic comparator |
 | LU.b and wide-line spacing (own script) | 0 violations | 0 | the four GDS files | layout |
+| sequence (enable pulses, restart, loss of VDDL) | 0 failed checks | 0 | every corner | extracted core |
+| idle_output (VOUT at no load after a wake) | 1.164 to 1.236 V | 1.19 to 1.21 V | every corner | extracted core |
+| model_inrush (the model's cold-start inrush) | at most 100 mA | 74.0 mA | fast_hot | model |
+| limit_handover (limit loop, VOUT held at 1.1 and 1.15 V) | at least 45 deg | -39.9 deg, missed | slow_cold, 1.15 V | extracted core |
 
 Each drawn cell also passes the kit's DRC and LVS and one row of its block bench in a
 configuration of its own (`signoff/legwake_bias.toml`, `legwake_buffer.toml`, `legwake_ea.toml`,
@@ -114,13 +122,18 @@ configuration in `signoff/`) are
 
     make test
 
-Other targets: `make netlist` (xschem netlists of the six cells), `make layout` (the four
-drawn cells from their Magic scripts into `build/layout/`), `make benches` (types out the stress
-bench), `make characterise` (pass device per um), `make crossings` (the crossings of the
-specification's ranges, recorded in the design notes), `make datasheet` (figures of the benches
-that no row uses), `make plots` (the datasheet's plots, from the last sign-off run) and
-`make layout-plots`. They need ngspice, xschem, Magic, Netgen, KLayout with its Python module
-(`PYTHON_EXE`), the IHP SG13G2 kit under `PDK_ROOT`, tclsh, and gnuplot for the plots.
+Other targets: `make netlist` (xschem netlists of the six cells), `make logic` (the sequencer
+synthesised by Yosys on the kit's typical Liberty, and typed out as a SPICE subcircuit of the
+kit's stdcells in `build/logic/`), `make layout` (the four drawn cells from their Magic scripts
+into `build/layout/`), `make flow` (the sequencer through the stock OpenROAD flow, as the flow
+bench runs it), `make benches` (types out the stress bench), `make characterise` (pass device
+per um), `make crossings` (the crossings of the specification's ranges, recorded in the design
+notes), `make datasheet` (the error budget and the figures of the benches that no row uses,
+about 12 minutes), `make plots` (the datasheet's plots, from the last sign-off run and the last
+`make datasheet`) and `make layout-plots`. They need ngspice, xschem, Magic, Netgen, KLayout
+with its Python module (`PYTHON_EXE`), Yosys, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, tclsh, and gnuplot
+for the plots.
 `.ci/run` installs what a clean machine lacks and ends with a line `N passed, N failed`.
 
 ## Layout of the project
@@ -130,8 +143,11 @@ that no row uses), `make plots` (the datasheet's plots, from the last sign-off r
 | cells/ | the six leaf cells as xschem schematics and symbols; the four drawn cells are wired as the circuit reads |
 | layout/ | one Magic script for each drawn cell |
 | top/ | `legwake.spice`, the hand-written top level with the estimated wire loads |
-| benches/ | the plain ngspice benches, one a file; `blocks/` holds the block benches; `stress.sp` is typed out by `stress_gen.tcl` |
-| scripts/ | netlisting, layout, characterisation, the measurement library `measure.tcl`, the kit-rule check `kit_rules.tcl`, plots |
+| benches/ | the plain ngspice benches, one a file; `blocks/` holds the block benches, `model/` the model bench's decks and its Icarus testbench, `logic/` the sequencer's Icarus testbench and reset test; `stress.sp` is typed out by `stress_gen.tcl` |
+| scripts/ | netlisting, synthesis of the sequencer (`logic.tcl`), layout, the model bench (`model.tcl`), the sequencer bench (`sequencer.tcl`), the flow (`flow.tcl`), characterisation, the measurement library `measure.tcl`, the kit-rule check `kit_rules.tcl`, datasheet runs and plots |
+| rtl/ | `legwake_seq.sv`, the wake-up sequencer |
+| model/ | `legwake_model.sv`, the timed real-number model of the regulator |
+| flow/ | the sequencer's settings and constraints for the stock OpenROAD flow |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and `crossings/` |
-| tests/ | tests of the measurement library and the kit-rule check, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| tests/ | tests of the measurement library, the kit-rule check, the model's parameter file, the datasheet's budget and the flow's report reader, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | design notes, datasheet, design review, design failures and plots |
