@@ -210,16 +210,18 @@ Time step too small in the system bench with the sequencer
 ----------------------------------------------------------
 
 With the synthesised sequencer from the kit's stdcell netlist driving EN, the system bench
-stopped on a too-small time step at a rising clock edge inside the wake-up (39.5 us, 44.5 us,
-51.5 us and 54.5 us in different runs, named nodes clk or vref) at typical and slow_cold. A
-larger Newton iteration limit, a larger gmin, a slower or stiffer clock net and a clock without
-breakpoints all moved the stop rather than removing it. A step limit of 20 or 50 ns removed it:
-the stop came after a step of up to 0.3 us, from which the predictor was too far off for the
-waking regulator and the flip-flops at once. The system bench runs with 50 ns steps. That and the
-1,100 PSP devices of the 95 cells cost about 7 s of CPU for each us of simulated time, against
-0.02 s without the sequencer, so the sequence that runs with the logic is power-up, reset,
-request, wake, load step and release (205 us). The enable pulses, the restart with the output
-charged and the loss of VDDL run in the sequence bench, with EN from the bench at the VDDL level.
+stopped on a too-small time step at a rising clock edge, naming the node clk or vref: at 39.5 to
+54.5 us (inside the wake-up) at typical and slow_cold with the bench's first steps of up to
+0.3 us, and at 31.5 to 36.5 us at slow_cold with steps of up to 50 ns (runs of 2026-12-25). A
+larger Newton iteration limit, a larger gmin, a shunt of 1 Gohm or 1 Tohm on every node, a
+slower or stiffer clock net and a clock without breakpoints each moved the stop rather than
+removing it. After a long step the predictor was too far off for the flip-flops and the waking
+regulator at once. The system bench now limits the step to 20 ns, which ran at every corner. The
+95 cells are 1,100 PSP devices, and the run costs about 6 s of CPU for each us of simulated time
+at typical and fast_hot and about 14 s at slow_cold, against 0.02 s without the sequencer. The
+sequence that runs with the logic is therefore power-up, reset, request, wake, load step and
+release (205 us). The enable pulses, the restart with the output charged and the loss of VDDL
+run in the sequence bench, with EN from the bench at the VDDL level.
 
 Current limit unstable at its hand-over at slow_cold
 ----------------------------------------------------
