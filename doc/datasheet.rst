@@ -483,7 +483,7 @@ model bench at each corner on the extracted core, and the bench runs the transis
 and load step beside it. The wake-up time is a row (model_agreement, 10% or less); the inrush and
 the undershoot are printed for comparison only.
 
-.. list-table:: Model against transistors (model bench, signoff sim runs of 2026-12-25, extracted core)
+.. list-table:: Model against transistors (model bench in the sign-off run of the CI run of 2026-12-25, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -491,13 +491,13 @@ the undershoot are printed for comparison only.
      - slow_cold
      - fast_hot
    * - Wake-up to 2% at 1 mA, model / transistors
-     - 68.5 / 68.1 us
+     - 68.2 / 68.0 us
      - 108.2 / 106.6 us
-     - 37.6 / 37.3 us
+     - 37.4 / 37.2 us
    * - Wake-up error
-     - 0.7%
+     - 0.3%
      - 1.5%
-     - 1.0%
+     - 0.5%
    * - Largest 1 us mean of the supply current at wake-up, model / transistors
      - 66.9 / 76.2 mA
      - 60.1 / 65.5 mA

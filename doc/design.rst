@@ -370,7 +370,7 @@ and ``pg.sp`` (thresholds and delays). The bench writes them to a parameter file
 on a wake at 1 mA and a 1 to 20 mA step, runs the transistors' own wake and step in
 ``regulator.sp``, and measures both with the same procedures of scripts/measure.tcl.
 
-.. list-table:: Model against transistors (model bench, signoff sim runs of 2026-12-25)
+.. list-table:: Model against transistors (model bench in the sign-off run of the CI run of 2026-12-25, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -378,13 +378,13 @@ on a wake at 1 mA and a 1 to 20 mA step, runs the transistors' own wake and step
      - slow_cold
      - fast_hot
    * - Wake-up to 2%, model / transistors
-     - 68.5 / 68.1 us
+     - 68.2 / 68.0 us
      - 108.2 / 106.6 us
-     - 37.6 / 37.3 us
+     - 37.4 / 37.2 us
    * - Wake-up error (row model_agreement, 10% or less)
-     - 0.7%
+     - 0.3%
      - 1.5%
-     - 1.0%
+     - 0.5%
    * - Largest 1 us mean of the supply current at wake-up, model / transistors
      - 66.9 / 76.2 mA
      - 60.1 / 65.5 mA
