@@ -166,11 +166,13 @@ let pg_false_us = longest*1e6
 echo "pg_false_us = $&pg_false_us"
 let check_pg_false = pg_false_us lt 5
 
-* checks, then the count of failures
+* checks, then the count of failures; a check counts as failed until its own vector says that it
+* passed, so a check that a broken run could not compute stays a failure
 let failures = 0
 foreach check check_ramp_vout check_ramp_pg check_wake_vout check_wake_pg check_step_undershoot check_step_vout check_step_pg check_short_pulse_floor check_short_pulse_vout check_short_pulse_pg check_long_pulse_floor check_long_pulse_vout check_long_pulse_pg check_release_vout check_release_pg check_shutdown_pg check_shutdown_gate check_restart_droop check_restart_pg_order check_restart_vout check_restart_pg check_vddl_lost_en_hv check_vddl_lost_gate check_vddl_lost_vout check_vddl_back_en_hv check_vddl_back_gate check_vddl_back_vout check_vddl_back_pg check_pg_false
   print $check
-  let failures = failures + 1 - $check
+  let failures = failures + 1
+  let failures = failures - $check
 end
 echo "failures = $&failures"
 .endc

@@ -5,6 +5,11 @@ Legwake whole circuit with its sequencer at transistor level: power-up, reset, r
 
 .param esr=0.05
 
+* Newton's absolute voltage tolerance at 10 uV in place of 1 uV. With 1 uV the run stopped at
+* slow_cold on a too-small time step at a clock edge, naming en, clk or vref, whatever the step
+* limit, integration method, solver or shunts (design failures); the checks read millivolts.
+.option vntol=1e-5
+
 * supplies
 vdd vdd 0 pwl(0 0 20u {vdd})
 vlog vddl 0 pwl(0 0 20u {vlogic})
@@ -142,11 +147,13 @@ let pg_false_us = longest*1e6
 echo "pg_false_us = $&pg_false_us"
 let check_pg_false = pg_false_us lt 5
 
-* checks, then the count of failures
+* checks, then the count of failures; a check counts as failed until its own vector says that it
+* passed, so a check that a broken run could not compute stays a failure
 let failures = 0
 foreach check check_ramp_vout check_ramp_pg check_ramp_en check_ramp_ready check_wake_en check_wake_ready_lag check_wake_vout check_wake_pg check_wake_ready check_no_fault check_step_undershoot check_step_vout check_step_pg check_step_ready check_release_ready check_release_en check_release_pg check_release_en_low check_release_gate check_pg_false
   print $check
-  let failures = failures + 1 - $check
+  let failures = failures + 1
+  let failures = failures - $check
 end
 echo "failures = $&failures"
 .endc

@@ -353,10 +353,15 @@ limit_high).
      - 2.2 us
      - 1.8 us
      - 2.2 us
+   * - Droop after a 1 us EN-low pulse
+     - 20 mA (sequence bench)
+     - 25 mV
+     - 0 mV
+     - 21 mV
    * - Droop after a 5 us EN-low pulse
-     - 20 mA (system bench)
-     - 104 mV
-     - 101 mV
+     - 20 mA (sequence bench)
+     - 103 mV
+     - 100 mV
      - 100 mV
    * - Overshoot on the load release
      - 20 to 1 mA in 1 us, 10 mohm (load_step bench)
@@ -470,9 +475,10 @@ drain-source voltage, and the largest between any two of its terminals (``make d
 ``build/datasheet/stress.txt``). At typical, 37 gate-source, 58 gate-drain and 45 drain-source
 figures exceed 3.3 V: the devices that switch rail to rail (level shifter, pull-ups, enable
 switches, the power-good logic), the pass device, whose gate-drain voltage is the full rail in
-shutdown, and the follower. No device sees more than the rail by more than 91 mV (row
-stress_over_vdd: 87, 82 and 91 mV at typical, slow_cold and fast_hot). This release clamps none
-of the switch drives, so the difference between the 3.6 V rail and the 3.3 V rating stands.
+shutdown, and the follower. No device sees more than the rail by more than 92 mV (row
+stress_over_vdd: 87.1, 82.0 and 91.6 mV at typical, slow_cold and fast_hot, CI run of
+2026-12-25). This release clamps none of the switch drives, so the difference between the 3.6 V
+rail and the 3.3 V rating stands.
 
 The timed model against the transistors
 ---------------------------------------

@@ -72,10 +72,11 @@ release and stands in ``signoff/pending``.
      - In shutdown vref_ss is held at SENSE (MS2 in legwake_ea), so a restart ramps from the
        output that is still there. legwake_seq clears its pg filter whenever en falls and holds
        en low for at least 16 cycles, so ready needs 16 fresh cycles of PG after every restart.
-     - system bench, driven by the synthesised sequencer at transistor level, with a 1 us
-       request pulse at 20 mA (rows function_typical and function); sequencer bench with 1 and
-       5 cycle request pulses (row sequencer_bench) and the planted fault that keeps the filter
-       while en is low.
+     - sequence bench, EN-low pulses of 1 and 5 us at 20 mA with EN from the bench (row
+       sequence, printing short_pulse_droop_mv and long_pulse_droop_mv); sequencer bench with 1
+       and 5 cycle request pulses (row sequencer_bench) and the planted fault that keeps the
+       filter while en is low. The system bench with the sequencer at transistor level runs no
+       pulse (R23).
    * - R7
      - serious
      - Re-enable after a short off-time with the output still charged. PG sees SENSE above its
@@ -83,8 +84,9 @@ release and stands in ``signoff/pending``.
        output droops.
      - vref_ss held at SENSE (R6), and PG rises only once vref_ss has passed the rising tap too
        (the second comparator in legwake_pg).
-     - system bench, re-enable 200 us after shutdown; pg_block bench prints vss_gate_ok. The
-       wake run with VOUT preset to 1.12 V has not been run.
+     - sequence bench, re-enable 200 us after shutdown with PG checked to rise after vref_ss
+       has passed the tap (row sequence); pg_block bench prints vss_gate_ok. The wake run with
+       VOUT preset to 1.12 V has not been run.
    * - R8
      - serious
      - At 3.6 V the pull-ups, level shifter and enable switches see 3.6 V from gate to source,
@@ -103,9 +105,10 @@ release and stands in ``signoff/pending``.
        in shutdown only, and a weak pull-down on EN. Losing VDDL or EN drive falls to shutdown.
        A small capacitor from VDD to the shifter's input node lands power-up in shutdown, which
        the system bench showed was needed when VDD and VDDL ramp together.
-     - system bench ramps VDD and VDDL together with EN low and removes VDDL while running,
-       rows function_typical and function; switch_block bench ramps VDD with VDDL at 0 V and
-       disconnects the EN driver while running.
+     - system bench ramps VDD and VDDL together with the sequencer in reset (rows
+       function_typical and function); sequence bench ramps them together with EN low and
+       removes VDDL while running (row sequence); switch_block bench ramps VDD with VDDL at 0 V
+       and disconnects the EN driver while running.
    * - R10
      - minor
      - The level shifter at ss, -40 C, VDD 3.6 V, VDDL 1.08 V, a crossing that no locked corner
@@ -208,8 +211,8 @@ ran no simulation (R18 to R22).
        starting, holds the pass device below the load.
      - The clamp draws its current from a copy of ib_lim, so the limit can act only once ib_lim
        is up, and cmp's capacitor is cleared in shutdown.
-     - system bench, pulse_droop_after_mv after the request pulse at 20 mA, and its failure
-       count.
+     - sequence bench, short_pulse_droop_mv and long_pulse_droop_mv after the EN-low pulses at
+       20 mA, and its failure count (row sequence).
    * - R22
      - low
      - The wake budget added the catch-up at the limit to four time constants.

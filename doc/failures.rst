@@ -215,13 +215,34 @@ stopped on a too-small time step at a rising clock edge, naming the node clk or 
 0.3 us, and at 31.5 to 36.5 us at slow_cold with steps of up to 50 ns (runs of 2026-12-25). A
 larger Newton iteration limit, a larger gmin, a shunt of 1 Gohm or 1 Tohm on every node, a
 slower or stiffer clock net and a clock without breakpoints each moved the stop rather than
-removing it. After a long step the predictor was too far off for the flip-flops and the waking
-regulator at once. The system bench now limits the step to 20 ns, which ran at every corner. The
-95 cells are 1,100 PSP devices, and the run costs about 6 s of CPU for each us of simulated time
+removing it. The bench then limited the step to 20 ns, which ran at typical and fast_hot, but at
+slow_cold it still stopped at 92.5 us (CI run of 2026-12-25 at 12:38 UTC). Ten more runs of that
+slow_cold deck, each changing one thing, stopped at other clock edges between 25.5 and 66.5 us,
+naming en, clk or vref: a step limit of 10 ns, trapezoidal integration, the KLU solver, 10 pF on
+VREF, 5 ns clock edges, plain sources in place of the VDDL-scaled ones, a relative tolerance of
+1e-3, and 1 fF on every node. Once a step failed, no smaller step converged, down to 2.5e-20 s. With
+Newton's absolute voltage tolerance at 10 uV in place of 1 uV, the same deck ran to its end at
+slow_cold with gear and with trapezoidal integration (0 failed checks in both), but with that
+tolerance it still stopped when the KLU solver, plain sources, steps of up to 50 ns or 0.3 us,
+5 ns clock edges or a relative tolerance of 1e-3 came with it (runs of our own of 2026-12-25).
+The cause is therefore not found, and the tolerance is a setting under which this deck runs, not
+a mend. The system bench sets 10 uV and keeps the 20 ns steps; its checks read millivolts. A
+shunt of 1 Gohm on every node also ran to the end, but it changed the circuit, and the regulator
+did not wake. The 95 cells are 1,100 PSP devices, and the run costs about 6 s of CPU for each us of simulated time
 at typical and fast_hot and about 14 s at slow_cold, against 0.02 s without the sequencer. The
 sequence that runs with the logic is therefore power-up, reset, request, wake, load step and
 release (205 us). The enable pulses, the restart with the output charged and the loss of VDDL
 run in the sequence bench, with EN from the bench at the VDDL level.
+
+A broken run of the system bench counted no failed check
+--------------------------------------------------------
+
+When the system bench stopped on a too-small time step at slow_cold, its measurements after the
+stop had no vectors, and each ``let failures = failures + 1 - $check`` failed as a whole, so the
+log ended ``failures = 0`` (CI run of 2026-12-25 at 12:38 UTC). signoff judged the run as giving
+no value because of the stop, but the bench's own count was wrong. The system and sequence
+benches now add one for each check first and take the check's vector off in a second step, so a
+check that a run could not compute stays counted as failed.
 
 Current limit unstable at its hand-over at slow_cold
 ----------------------------------------------------

@@ -78,7 +78,7 @@ The project's own rows, from the design review:
 | limit_margin (VOUT shorted, held at 0.6 V) | at least 45 deg | 61.1 deg | slow_cold | extracted core |
 | limit_low (30 samples, mean less 3 sigma) | at least 30 mA | 50.7 mA | slow, 125 C, 2.7 V | extracted core |
 | limit_high (30 samples, mean plus 3 sigma) | at most 100 mA | 88.6 mA | fast, -40 C, 3.6 V | extracted core |
-| stress_over_vdd (any two terminals, at 3.6 V) | at most 100 mV | 91 mV | fast_hot | extracted core |
+| stress_over_vdd (any two terminals, at 3.6 V) | at most 100 mV | 91.6 mV | fast_hot | extracted core |
 | switch_crossing | at most 100 ns | 21.7 ns | slow_cold, VDD 3.6 V | extracted switch |
 | pg_fall_offset (30 samples) | 1.005 to 1.035 V | 1.011 to 1.027 V | typical | schematic comparator |
 | pg_rise_offset (30 samples) | 1.089 to 1.119 V | 1.096 to 1.111 V | typical | schematic comparator |
