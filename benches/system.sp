@@ -5,9 +5,10 @@ Legwake whole circuit with its sequencer at transistor level: power-up, reset, r
 
 .param esr=0.05
 
-* Newton's absolute voltage tolerance at 10 uV in place of 1 uV. With 1 uV the run stopped at
-* slow_cold on a too-small time step at a clock edge, naming en, clk or vref, whatever the step
-* limit, integration method, solver or shunts (design failures); the checks read millivolts.
+* Newton's absolute voltage tolerance at 10 uV in place of 1 uV, under which the slow_cold run
+* goes through; with 1 uV it stopped there on a too-small time step at a clock edge, whatever the
+* step limit, integration method, solver or shunts. fast_hot still stops at a clock edge (design
+* failures; the row function is on the pending list). The checks read millivolts.
 .option vntol=1e-5
 
 * supplies

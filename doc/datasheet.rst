@@ -172,9 +172,9 @@ Electrical characteristics
      - 100 mV or less
    * - Wake-up to 2%
      - 1 mA, worst ESR
-     - 67.0 us
-     - 106.9 us
-     - 37.3 us
+     - 68.0 us
+     - 106.8 us
+     - 37.2 us
      - 150 us or less
    * - Wake-up overshoot
      - 1 mA
@@ -254,7 +254,7 @@ Electrical characteristics
      - 
    * - Largest 1 us mean at wake-up
      - 1 mA, 10 mohm
-     - 76.1 mA
+     - 76.2 mA
      - 65.5 mA
      - 84.3 mA
      - 100 mA or less
@@ -262,12 +262,12 @@ Electrical characteristics
      - 1 mA, 10 mohm
      - 112 mA
      - 89 mA
-     - 144 mA
+     - 143 mA
      - 
    * - End of the catch-up at the limit
      - after EN
-     - 23.6 us
-     - 33.6 us
+     - 23.5 us
+     - 33.5 us
      - 17.6 us
      - 
    * - Limit loop phase margin
@@ -345,9 +345,9 @@ limit_high).
      - 9.3 us
    * - PG rises after EN
      - 1 mA, 10 mohm (wake bench)
-     - 46.8 us
-     - 72.5 us
-     - 25.9 us
+     - 46.7 us
+     - 72.4 us
+     - 25.8 us
    * - PG delay after SENSE passes 1.104 V
      - 1 mA (wake bench)
      - 2.2 us

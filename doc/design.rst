@@ -453,7 +453,9 @@ timed as an output of the chip's reset synchronizer.
 
 The system bench runs the whole regulator with the synthesised sequencer at transistor level,
 from the kit's stdcell netlist on VDDL, with the clock, reset and request through 1 kohm. It
-costs about 7 s of CPU for each us of simulated time (see the design failures), so it covers
+costs about 6 s of CPU for each us of simulated time at typical and fast_hot and 14 s at
+slow_cold, where it runs only with Newton's voltage tolerance at 10 uV in place of 1 uV, a
+setting found by trial whose cause is not known (see the design failures). So it covers
 power-up, reset, request, wake, a load step and the release at every corner, and the sequence
 bench covers the enable pulses, the restart with the output charged and the loss of VDDL with EN
 from the bench.

@@ -221,10 +221,13 @@ ran no simulation (R18 to R22).
    * - R23
      - medium
      - The plan gave the system bench with the sequencer at transistor level at most 5 minutes.
-       Its 95 stdcells are 1,100 PSP devices, and with the 50 ns steps that the clock edges
-       inside the wake-up need, the whole sequence of 1.3 ms would take over two hours a corner.
+       Its 95 stdcells are 1,100 PSP devices, and with the 20 ns steps that the clock edges
+       inside the wake-up need, the whole sequence of 1.3 ms would take two to five hours a
+       corner.
      - The system bench runs power-up, reset, request, wake, load step and release with the
-       sequencer (205 us, about 25 minutes a corner). The enable pulses, the restart with the
-       output charged and the loss of VDDL run in the sequence bench with EN from the bench.
+       sequencer (205 us: about 20 minutes at typical and fast_hot and 50 at slow_cold, where
+       it also needs Newton's voltage tolerance at 10 uV to run). The enable pulses, the
+       restart with the output charged and the loss of VDDL run in the sequence bench with EN
+       from the bench.
      - rows function_typical and function (system bench) and sequence (sequence bench), at every
        corner.

@@ -216,21 +216,33 @@ stopped on a too-small time step at a rising clock edge, naming the node clk or 
 larger Newton iteration limit, a larger gmin, a shunt of 1 Gohm or 1 Tohm on every node, a
 slower or stiffer clock net and a clock without breakpoints each moved the stop rather than
 removing it. The bench then limited the step to 20 ns, which ran at typical and fast_hot, but at
-slow_cold it still stopped at 92.5 us (CI run of 2026-12-25 at 12:38 UTC). Ten more runs of that
-slow_cold deck, each changing one thing, stopped at other clock edges between 25.5 and 66.5 us,
-naming en, clk or vref: a step limit of 10 ns, trapezoidal integration, the KLU solver, 10 pF on
-VREF, 5 ns clock edges, plain sources in place of the VDDL-scaled ones, a relative tolerance of
-1e-3, and 1 fF on every node. Once a step failed, no smaller step converged, down to 2.5e-20 s. With
-Newton's absolute voltage tolerance at 10 uV in place of 1 uV, the same deck ran to its end at
-slow_cold with gear and with trapezoidal integration (0 failed checks in both), but with that
-tolerance it still stopped when the KLU solver, plain sources, steps of up to 50 ns or 0.3 us,
-5 ns clock edges or a relative tolerance of 1e-3 came with it (runs of our own of 2026-12-25).
-The cause is therefore not found, and the tolerance is a setting under which this deck runs, not
-a mend. The system bench sets 10 uV and keeps the 20 ns steps; its checks read millivolts. A
-shunt of 1 Gohm on every node also ran to the end, but it changed the circuit, and the regulator
-did not wake. The 95 cells are 1,100 PSP devices, and the run costs about 6 s of CPU for each us of simulated time
-at typical and fast_hot and about 14 s at slow_cold, against 0.02 s without the sequencer. The
-sequence that runs with the logic is therefore power-up, reset, request, wake, load step and
+slow_cold it still stopped at 92.5 us (CI run of 2026-12-25 at 12:38 UTC).
+
+Eight more runs of that slow_cold deck, each changing one thing, stopped at other clock edges
+between 28.5 and 58.5 us, naming en, clk or vref: a step limit of 10 ns, trapezoidal
+integration, the KLU solver, 10 pF on VREF, 5 ns clock edges, a relative tolerance of 1e-3, and
+1 fF on every node, alone and with KLU. With Newton's absolute voltage tolerance at 10 uV in
+place of 1 uV the deck ran to its end with gear and with trapezoidal integration (0 failed
+checks in both), but it still stopped with that tolerance when plain sources in place of the
+VDDL-scaled ones, KLU with trapezoidal integration, steps of up to 50 ns or 0.3 us, 5 ns clock edges, a relative tolerance of
+1e-3, or a Newton iteration limit of 100 or 500 came with it (runs of our own of 2026-12-25). At
+each stop Newton failed at every step down to 2.5e-20 s; with the limit of 100 iterations it
+stopped at the same instant as with 10. The raw data of one run up to its stop (5 ns edges,
+stop at 25.5 us) hold no NaN or Inf; clk was at 0.66 V, half way up its edge. A shunt of 1 Gohm
+on every node ran to the end, but it changed the circuit and the regulator did not wake.
+
+The stop needs the stdcells: the sequence bench, whose regulator is the same, with a 1 MHz
+source of the same 1 ns edges on a node of its own, ran its 1.3 ms at every corner with steps of
+up to 20 ns and 0.3 us. The cause inside the stdcell netlist is not found. The system bench keeps
+the 20 ns steps and sets the voltage tolerance to 10 uV, under which its slow_cold deck runs; its
+checks read millivolts. In the CI run of 2026-12-25 at 14:28 UTC it then ran at typical and
+slow_cold with 0 failed checks and stopped at fast_hot at 79.5 us (with trapezoidal integration
+at 75.5 us, and at typical at 96 us, runs of our own). The row function stays on the pending
+list with these attempts.
+
+The 95 cells are 1,100 PSP devices, and the run costs about 6 s of CPU for each us of simulated
+time at typical and fast_hot and about 14 s at slow_cold, against 0.02 s without the sequencer.
+The sequence that runs with the logic is therefore power-up, reset, request, wake, load step and
 release (205 us). The enable pulses, the restart with the output charged and the loss of VDDL
 run in the sequence bench, with EN from the bench at the VDDL level.
 

@@ -55,7 +55,7 @@ datasheet.
 | drive_margin | at least 300 mV | 325 mV | slow, 125 C, 2.7 V | extracted core |
 | phase_margin (0 to 20 mA, 10 mohm and 0.5 ohm) | at least 45 deg | 64.0 deg | typical, 20 mA, 10 mohm | extracted core |
 | undershoot (1 to 20 mA, 1 us edge) | at most 100 mV | 8.1 mV | fast_hot | extracted core |
-| wake_time (1 mA) | at most 150 us | 106.9 us | slow_cold | extracted core |
+| wake_time (1 mA) | at most 150 us | 106.8 us | slow_cold | extracted core |
 | wake_overshoot (1 mA) | at most 5 % | 0.00 % | slow_cold | extracted core |
 | quiescent (no load) | at most 100 uA | 73.5 uA | typical | extracted core |
 | shutdown_current | at most 2 uA | 0.61 uA | fast_hot | extracted core |
