@@ -9,11 +9,12 @@ The error amplifier, buffer, bias and enable switch are drawn, and every figure 
 simulated with those four cells extracted from their layouts and the pass device and
 power-good comparator from their schematics with estimated wire loads. The corners are typical
 (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives at their worst case) and fast_hot (ff,
-3.6 V, 125 C, passives at their best case). The figures of rows come from the sign-off run
-(``make signoff``, 2026-12-25); the others from the run folders of the same sign-off run or from
-``make datasheet`` of the same day, as named in each table. The error budget, the power-good
-figures and the load-step and short plots are new in this release and come from ``make
-datasheet`` of 2026-12-25, on the same circuit as the sign-off run.
+3.6 V, 125 C, passives at their best case). The figures of rows come from the sign-off inside
+the CI run of 2026-12-25 at 15:00 UTC (``.ci/run`` on a clean clone, which runs ``make
+signoff``), called the sign-off run below; the others from the run folders of the same sign-off
+run or from ``make datasheet`` of 2026-12-25 at 14:06 UTC on the same circuit, as named in each
+table. The error budget, the power-good figures and the load-step and short plots are new in
+this release and come from that ``make datasheet``.
 
 Ports
 -----
@@ -89,7 +90,7 @@ PG compares SENSE with two taps of an rhigh divider on VREF and is held low in s
 comparator is a schematic in this release. The table gives the figures of its block testbench,
 which drives SENSE through 10 kohm and 1 pF and loads PG with 50 fF.
 
-.. list-table:: Power-good comparator (pg_block bench, make datasheet of 2026-12-25, schematic comparator, no mismatch)
+.. list-table:: Power-good comparator (pg_block bench, make datasheet of 2026-12-25 at 14:06 UTC, schematic comparator, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -277,6 +278,62 @@ Electrical characteristics
      - 103.3 deg
      - 45 deg or more
 
+.. list-table:: Whole-circuit sequences (sign-off run, extracted core; system, sequence and idle benches)
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Failed checks, the sequencer driving EN
+     - power-up, reset, request, wake, 1 to 20 mA step, release; 20 checks (system bench, the
+       synthesised sequencer at transistor level on the kit's stdcells, 1 MHz clock through
+       1 kohm)
+     - 0
+     - 0
+     - no value: the run stops on a too-small time step at 79.5 us (pending)
+     - 0
+   * - EN after the request
+     - system bench
+     - 15.5 us
+     - 15.5 us
+     -
+     - 15 to 19 us (bench check)
+   * - ready after PG
+     - system bench
+     - 17.3 us
+     - 18.3 us
+     -
+     - 16 to 21 us (bench check)
+   * - ready low after the request falls, and EN low after ready
+     - system bench
+     - 2.2 us, 1.0 us
+     - 2.2 us, 1.0 us
+     -
+     - under 4 us, and 0.5 to 1.5 us (bench checks)
+   * - Failed checks, EN from the bench
+     - power-up, wake, load step, EN-low pulses of 1 and 5 us at 20 mA, shutdown, restart with
+       the output charged, loss and return of VDDL; 29 checks (sequence bench)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VOUT at no load after a wake
+     - 900 us to 1 ms after EN (idle bench)
+     - 1.201 V
+     - 1.196 V
+     - 1.211 V
+     - 1.164 to 1.236 V
+
+At fast_hot the system bench stops at a clock edge on a numerical failure inside the kit's
+stdcell netlist whose cause is not found (Legwake design failures, "Time step too small in the
+system bench with the sequencer"); the row function stays open on the pending list. The
+sequencer's behaviour at that corner is covered by its own benches in Icarus on the gate-level
+netlist and by the flow's timing at the fast Liberty corner, and the regulator's by the sequence
+bench.
+
 The limit at the crossings of the specification's ranges (``make crossings``, extracted core),
 and with mismatch: 30 samples give 50.7 mA (mean less three sigma) at ss, 125 C, 2.7 V and
 88.6 mA (mean plus three sigma) at ff, -40 C, 3.6 V (sign-off run, rows limit_low and
@@ -401,7 +458,7 @@ Output error budget
 The output must stay within 1.2 V plus or minus 3% (36 mV), untrimmed, from 0 to 20 mA and with
 mismatch, at every corner. The budget splits that error into four terms at each corner. Each
 comes from the budget bench, which has the circuit, load and start of the dc bench behind the
-output rows, run by ``make datasheet`` on 2026-12-25 with the extracted core. The terms are:
+output rows, run by ``make datasheet`` on 2026-12-25 at 14:06 UTC with the extracted core. The terms are:
 
 - Systematic offset: VOUT at 1 mA without mismatch, less 1.2 V. It includes the drop of the VREF
   pin current (0.4 to 1.0 uA, drawn by the power-good divider) across the bench's 1 kohm
@@ -414,7 +471,7 @@ output rows, run by ``make datasheet`` on 2026-12-25 with the extracted core. Th
   process and temperature, without mismatch. It is taken at 1 mA and at 20 mA, and the table
   gives the larger, which is the one at 20 mA at every corner.
 
-.. list-table:: Untrimmed error budget of VOUT in mV (budget bench, make datasheet of 2026-12-25, extracted core)
+.. list-table:: Untrimmed error budget of VOUT in mV (budget bench, make datasheet of 2026-12-25 at 14:06 UTC, extracted core)
    :header-rows: 1
 
    * - Term
@@ -476,8 +533,7 @@ drain-source voltage, and the largest between any two of its terminals (``make d
 figures exceed 3.3 V: the devices that switch rail to rail (level shifter, pull-ups, enable
 switches, the power-good logic), the pass device, whose gate-drain voltage is the full rail in
 shutdown, and the follower. No device sees more than the rail by more than 92 mV (row
-stress_over_vdd: 87.1, 82.0 and 91.6 mV at typical, slow_cold and fast_hot, CI run of
-2026-12-25). This release clamps none of the switch drives, so the difference between the 3.6 V
+stress_over_vdd: 87.1, 82.0 and 91.6 mV at typical, slow_cold and fast_hot, sign-off run). This release clamps none of the switch drives, so the difference between the 3.6 V
 rail and the 3.3 V rating stands.
 
 The timed model against the transistors
@@ -489,7 +545,7 @@ model bench at each corner on the extracted core, and the bench runs the transis
 and load step beside it. The wake-up time is a row (model_agreement, 10% or less); the inrush and
 the undershoot are printed for comparison only.
 
-.. list-table:: Model against transistors (model bench in the sign-off run of the CI run of 2026-12-25, extracted core)
+.. list-table:: Model against transistors (model bench in the sign-off run, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -554,7 +610,7 @@ fault rises, and en falls, if ready has not risen 250 cycles after en, until req
      - output
      - no ready 250 cycles after en
 
-.. list-table:: Sequencer results (sign-off run of 2026-12-25)
+.. list-table:: Sequencer results (sign-off run)
    :header-rows: 1
 
    * - Figure
@@ -583,12 +639,15 @@ of rst_n at the fast corner.
 Plots
 -----
 
-``make plots`` draws these from the run folders of the sign-off run and of ``make datasheet``.
+``make plots`` draws these from the run folders of a sign-off run and of ``make datasheet``. The
+plots here were drawn from the sign-off in the CI run of 2026-12-25 at 14:28 UTC, on the same
+tree as the sign-off run but for the system bench's comments and pending list, and from ``make
+datasheet`` of 2026-12-25 at 14:06 UTC.
 
 .. figure:: plots/wake.png
 
-   Wake-up at 1 mA and 10 mohm at the three corners, sign-off run of 2026-12-25 (extracted
-   core). The straight part of each curve is the catch-up at the current limit.
+   Wake-up at 1 mA and 10 mohm at the three corners, CI run of 2026-12-25 at 14:28 UTC
+   (extracted core). The straight part of each curve is the catch-up at the current limit.
 
 .. figure:: plots/loop_gain.png
 
@@ -602,14 +661,14 @@ Plots
 .. figure:: plots/load_step.png
 
    Load step from 1 to 20 mA and back with 1 us edges, 10 mohm, at the three corners
-   (load_step_trace bench, ``make datasheet`` of 2026-12-25, extracted core). The bench is the
+   (load_step_trace bench, ``make datasheet`` of 2026-12-25 at 14:06 UTC, extracted core). The bench is the
    load_step bench with its waveforms written out, and gives the same undershoot (6.3, 6.2 and
    8.1 mV).
 
 .. figure:: plots/short.png
 
    Short through 0.1 ohm on VOUT from 250 to 350 us while running at 1 mA, 10 mohm, at the three
-   corners (short_trace bench, ``make datasheet`` of 2026-12-25, extracted core). The bench is the
+   corners (short_trace bench, ``make datasheet`` of 2026-12-25 at 14:06 UTC, extracted core). The bench is the
    short bench with its waveforms written out. After the peak of the first microsecond the limit
    holds 67, 60 and 74 mA, and after the release VOUT climbs back at the limit's current. At
    slow_cold the supply current rings by about 17 mA peak to peak at about 15 MHz for the last

@@ -465,7 +465,10 @@ Known limits of this release
 
 At slow_cold the current limit is unstable where it hands back to the main loop: with VOUT held
 between about 1.1 and 1.17 V by an overload (a load near 20 ohm), the limit oscillates near
-15 MHz (row limit_handover, pending; see the design failures). The quiescent current (73.5 uA)
+15 MHz (row limit_handover, pending; see the design failures). The system bench with the
+sequencer at transistor level stops on a too-small time step at fast_hot, at a clock edge inside
+the kit's stdcell netlist, so the row function has no value there (pending; see the design
+failures). The quiescent current (73.5 uA)
 misses the 50 uA stretch row. Some benches find their operating
 point only through ngspice's transient fallback (see the design failures); at slow_cold the wake
 bench starts with VOUT at 56 mV instead of 0 V. Several devices see more than the

@@ -15,7 +15,8 @@ the power-good comparator stay schematics with estimated wire loads. A current l
 sense finger of the pass device holds a short on VOUT, and a cold start, to about 60 to 75 mA.
 A timed SystemVerilog model of wake-up and load response takes its parameters from block
 simulations at each corner, and the wake-up sequencer `legwake_seq` (SystemVerilog on
-sg13g2_stdcell) drives EN in the whole-circuit bench at transistor level. The datasheet carries
+sg13g2_stdcell) drives EN in the whole-circuit bench at transistor level (which still stops on a
+too-small time step at fast_hot, see Results). The datasheet carries
 the untrimmed error budget of output accuracy.
 
 ```
@@ -42,11 +43,12 @@ the untrimmed error budget of output accuracy.
 ## Results
 
 Every row of the specification and of the project, with its limit and its worst figure over the
-corners. The figures come from the sign-off run of 2026-12-25 at 08:58 UTC (`make signoff` on this tree), in
-which the four drawn cells are simulated from their extracted layouts and the pass device and
-power-good comparator from their schematics; that is the source called extracted core below. The
-figures at every corner are in that run's `build/signoff/legwake/spec/table.md` and in the
-datasheet.
+corners. The figures come from the CI run of 2026-12-25 at 15:00 UTC (`.ci/run` on a clean
+clone of this tree's circuits, benches and scripts, which runs `make test` and with it `make
+signoff`; these notes were brought up to date after it), in which the four drawn
+cells are simulated from their extracted layouts and the pass device and power-good comparator
+from their schematics; that is the source called extracted core below. The figures at every
+corner are in that run's `build/signoff/legwake/spec/table.md` and in the datasheet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -61,7 +63,7 @@ datasheet.
 | shutdown_current | at most 2 uA | 0.61 uA | fast_hot | extracted core |
 | psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 47.0 dB | slow_cold | extracted core |
 | quiescent_stretch (stretch) | at most 50 uA | 73.5 uA, missed | typical | extracted core |
-| function_typical, function (with the sequencer at transistor level) | 0 failed checks | 0 | every corner | extracted core and the kit's stdcells |
+| function_typical, function (the sequencer at transistor level drives EN) | 0 failed checks | 0 at typical and slow_cold; no value at fast_hot, open | fast_hot stops at 79.5 us | extracted core and the kit's stdcells |
 | bias_startup | at least 1 uA | 2.25 uA | slow_cold | extracted core |
 | model_agreement (model against transistors, wake-up) | at most 10 % | 1.5 % | slow_cold | model, and extracted core |
 | sequencer_bench, sequencer_reset | 0 | 0 and 0 | RTL and gate level | logic in Icarus |
@@ -90,14 +92,27 @@ The project's own rows, from the design review:
 
 Each drawn cell also passes the kit's DRC and LVS and one row of its block bench in a
 configuration of its own (`signoff/legwake_bias.toml`, `legwake_buffer.toml`, `legwake_ea.toml`,
-`legwake_switch.toml`); all four end SIGNOFF PASS in the same run. The whole sign-off, with the
-extraction of four cells, 30-sample mismatch runs and two planted faults, took 5 minutes on 8 cores. `.ci/run` on a clean clone of the same tree, with
-an empty HOME, gave the same table and ended `6 passed, 0 failed` in 6 minutes.
+`legwake_switch.toml`); all four end SIGNOFF PASS in the same run. That CI run, with an empty
+HOME, ended `6 passed, 0 failed`. A CI run takes about 55 minutes on 8 cores (54.5 minutes for
+the CI run of 14:28 UTC, whose circuits and benches are the same). Most of it is the system bench,
+whose 205 us with the sequencer's 1,100 transistors take about 20 minutes at typical and
+fast_hot and about 50 minutes at slow_cold on one core each; the rest of the sign-off (the
+extraction of four cells, 30-sample mismatch runs, the flow and four planted faults) runs beside
+it on the other cores. This is over the half hour that a CI run should take, and it is the cost
+of the logic at transistor level (design review R23).
 
-The verdict of the regulator's configuration is SIGNOFF OPEN: what fails is the six rows of
-release 0.3, all listed in `signoff/pending`, which CI prints. The quiescent stretch row is
-missed: the 30 uA follower and 12 uA tail that the phase margin needs, and the current limit's
-reference, cost about 24 uA over its 50 uA.
+The verdict of the regulator's configuration is SIGNOFF OPEN, and what fails is listed in
+`signoff/pending`, which CI prints:
+
+- limit_handover: at slow_cold the current limit is unstable where it hands back to the main
+  loop (-39.9 deg with VOUT held at 1.15 V); three recorded attempts did not close it.
+- function: at fast_hot the system bench with the sequencer at transistor level stops on a
+  too-small time step at 79.5 us, a numerical stop at a clock edge inside the kit's stdcell
+  netlist whose cause is not found (design failures). It gives 0 failed checks at typical and
+  slow_cold, the same sequence with EN from the bench passes at every corner (row sequence), and
+  the sequencer passes its own benches on RTL and gate level.
+- quiescent_stretch, a stretch row, is missed: the 30 uA follower and 12 uA tail that the phase
+  margin needs, and the current limit's reference, cost about 24 uA over its 50 uA.
 
 | Drawn cell | Layout |
 |---|---|
