@@ -533,8 +533,9 @@ drain-source voltage, and the largest between any two of its terminals (``make d
 figures exceed 3.3 V: the devices that switch rail to rail (level shifter, pull-ups, enable
 switches, the power-good logic), the pass device, whose gate-drain voltage is the full rail in
 shutdown, and the follower. No device sees more than the rail by more than 92 mV (row
-stress_over_vdd: 87.1, 82.0 and 91.6 mV at typical, slow_cold and fast_hot, sign-off run). This release clamps none of the switch drives, so the difference between the 3.6 V
-rail and the 3.3 V rating stands.
+stress_over_vdd: 87.1, 82.0 and 91.6 mV at typical, slow_cold and fast_hot, sign-off run). This
+release clamps none of the switch drives, so the difference between the 3.6 V rail and the 3.3 V
+rating stands.
 
 The timed model against the transistors
 ---------------------------------------

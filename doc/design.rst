@@ -147,8 +147,8 @@ The en_hv and en_hv_b edges take about 1 ns. At that moment the bias nodes, the 
 the comparators' outputs are still high-impedance, so every switch and wire that the edges touch
 can push them past the rails. The stress bench prints, for every device, the largest voltage
 between any two terminals over power-up, wake, a load step and shutdown at 3.6 V, and the row
-stress_over_vdd holds the largest of them at 100 mV over VDD or less. The CI run of 2026-12-25 gives
-87.1, 82.0 and 91.6 mV at typical, slow_cold and fast_hot. The causes found and mended on the way are in
+stress_over_vdd holds the largest of them at 100 mV over VDD or less. The CI run of 2026-12-25 at
+15:00 UTC (extracted core) gives 87.1, 82.0 and 91.6 mV at typical, slow_cold and fast_hot. The causes found and mended on the way are in
 the design failures.
 
 Amplifier balance
@@ -370,7 +370,7 @@ and ``pg.sp`` (thresholds and delays). The bench writes them to a parameter file
 on a wake at 1 mA and a 1 to 20 mA step, runs the transistors' own wake and step in
 ``regulator.sp``, and measures both with the same procedures of scripts/measure.tcl.
 
-.. list-table:: Model against transistors (model bench in the sign-off run of the CI run of 2026-12-25, extracted core)
+.. list-table:: Model against transistors (model bench in the CI run of 2026-12-25 at 15:00 UTC, extracted core)
    :header-rows: 1
 
    * - Figure
