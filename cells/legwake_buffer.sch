@@ -9,7 +9,7 @@ T {follower} 440 -80 0 0 0.3 0.3 {}
 T {sense} 820 -520 0 0 0.3 0.3 {}
 T {reference} 1240 -520 0 0 0.3 0.3 {}
 T {integrator and clamp} 1860 -520 0 0 0.3 0.3 {}
-T {gate boost} 2360 -520 0 0 0.3 0.3 {}
+T {load copy} 2400 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 400 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 100 0 1 {name=p3 lab=ea_out}
@@ -30,7 +30,7 @@ N -200 -300 40 -300 {}
 T {off in shutdown, and small
 so that its edge keeps
 ib_buf below VDD} -180 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 1 {name=MB0 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 1 {name=MB0 w=6u l=1u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 180 -330 180 -400 {}
 N 180 -300 160 -300 {}
 N 160 -300 160 -400 {}
@@ -38,15 +38,17 @@ N 180 -270 180 -240 {}
 N -200 -240 250 -240 {}
 N 250 -240 250 -300 {}
 T {diode for the 3 uA
-that the bias sinks} 120 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MB1 w=20u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+that the bias sinks,
+three 1 uA units} 120 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MB1 w=10u l=1u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 -300 280 -300 {}
 N 320 -330 320 -400 {}
 N 320 -300 340 -300 {}
 N 340 -300 340 -400 {}
 N 320 -270 320 0 {}
-T {30 uA, ten
-units of MB0} 380 -250 0 0 0.2 0.2 {}
+T {5 uA fixed part,
+enough for the
+loop at no load} 380 -250 0 0 0.2 0.2 {}
 N 320 0 620 0 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MF1 w=20u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 520 70 520 0 {}
@@ -127,7 +129,7 @@ N 1520 -300 1540 -300 {}
 N 1540 -300 1540 -400 {}
 N 1520 -210 1520 -270 {}
 N 1480 -300 1480 -210 {}
-N 1480 -210 2380 -210 {}
+N 1480 -210 1600 -210 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -300 0 0 {name=MLQ w=20u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1640 -330 1640 -400 {}
 N 1640 -300 1660 -300 {}
@@ -167,38 +169,41 @@ N 2220 30 2220 60 {}
 C {devices/lab_pin.sym} 2220 60 0 1 {name=l5 sig_type=std_logic lab=ea_out}
 T {clamp: lifts ea_out once cmp
 passes it by a threshold} 2260 -60 0 0 0.2 0.2 {}
-N 2100 0 2100 120 {}
-N 2100 120 2360 120 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 250 0 0 {name=MGI w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2360 120 2360 250 {}
-N 2360 250 2380 250 {}
-N 2420 280 2420 400 {}
-N 2420 250 2440 250 {}
-N 2440 250 2440 400 {}
-N 2420 -270 2420 220 {}
-C {devices/lab_wire.sym} 2420 50 3 0 {name=l6 sig_type=std_logic lab=gi}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=MGL w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2380 -300 2380 -210 {}
-N 2420 -330 2420 -400 {}
-N 2420 -300 2440 -300 {}
-N 2440 -300 2440 -400 {}
-T {3 uA load, gi high
-while cmp is low} 2450 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -300 0 0 {name=MB3 w=40u l=1u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2620 -330 2620 -400 {}
-N 2620 -300 2640 -300 {}
-N 2640 -300 2640 -400 {}
-N 2580 -300 2550 -300 {}
-C {devices/lab_pin.sym} 2550 -300 0 0 {name=l7 sig_type=std_logic lab=ib_buf}
-N 2620 -270 2620 -180 {}
-C {devices/lab_wire.sym} 2620 -225 3 0 {name=l8 sig_type=std_logic lab=bx}
-T {60 uA, twenty
-units of MB0} 2680 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -150 0 0 {name=MB4 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2420 -150 2580 -150 {}
-N 2620 -150 2660 -150 {}
-N 2660 -150 2660 -400 {}
-N 2620 -120 2620 -80 {}
-C {devices/lab_pin.sym} 2620 -80 0 1 {name=l9 sig_type=std_logic lab=gate}
-T {adds it to the gate only
-while the limit acts} 2680 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 300 0 0 {name=MSA w=6u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2440 330 2440 400 {}
+N 2440 300 2460 300 {}
+N 2460 300 2460 400 {}
+N 2360 300 2400 300 {}
+C {devices/lab_pin.sym} 2360 300 0 0 {name=l6 sig_type=std_logic lab=isense}
+T {half the sense
+current, three units
+of MSD} 2480 300 0 0 0.2 0.2 {}
+N 2440 -270 2440 270 {}
+C {devices/lab_wire.sym} 2440 100 3 0 {name=l7 sig_type=std_logic lab=copy}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -300 0 0 {name=MAP w=4u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2440 -330 2440 -400 {}
+N 2440 -300 2460 -300 {}
+N 2460 -300 2460 -400 {}
+N 2400 -300 2400 -240 {}
+N 2400 -240 2440 -240 {}
+N 2440 -240 2560 -240 {}
+N 2560 -240 2560 -150 {}
+N 2560 -150 2600 -150 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -300 0 0 {name=MAC w=16u l=1u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2640 -330 2640 -400 {}
+N 2640 -300 2660 -300 {}
+N 2660 -300 2660 -400 {}
+N 2560 -300 2600 -300 {}
+C {devices/lab_pin.sym} 2560 -300 0 0 {name=l8 sig_type=std_logic lab=lsp}
+T {ceiling near the 20 mA
+share, eight units of MLP} 2680 -370 0 0 0.2 0.2 {}
+N 2640 -270 2640 -180 {}
+C {devices/lab_wire.sym} 2640 -210 3 0 {name=l11 sig_type=std_logic lab=ceiling}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -150 0 0 {name=MAQ w=20u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2640 -150 2700 -150 {}
+N 2700 -150 2700 -400 {}
+N 2640 -120 2640 -80 {}
+C {devices/lab_pin.sym} 2640 -80 0 1 {name=l9 sig_type=std_logic lab=gate}
+T {five times MAP, 2.5 times
+the sense current to the
+follower, 25 uA at 20 mA} 2720 -140 0 0 0.2 0.2 {}

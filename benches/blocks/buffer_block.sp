@@ -46,7 +46,7 @@ eop_ib_lim op_ib_lim 0 ib_lim 0 1
 eop_cmp op_cmp 0 x1.cmp 0 1
 eop_cd op_cd 0 x1.cd 0 1
 xop_mf1 0 op_ea op_gate op_gate sg13_hv_pmos w=20u l=0.5u ng=4 m=1
-xop_mb1 op_gate op_ib_buf op_vdd op_vdd sg13_hv_pmos w=20u l=1u ng=10 m=1
+xop_mb1 op_gate op_ib_buf op_vdd op_vdd sg13_hv_pmos w=10u l=1u ng=5 m=1
 xop_msd op_isense op_isense 0 0 sg13_hv_nmos w=12u l=2u ng=6 m=1
 xop_msc op_sp op_isense 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 xop_mls op_cmp op_ib_lim 0 0 sg13_hv_nmos w=4u l=2u ng=2 m=1
