@@ -1,4 +1,4 @@
-Legwake current-limit loop gain, Tian probe on isense, VOUT shorted or held at 0.6 V
+Legwake current-limit loop gain, Tian probe on isense, VOUT shorted or held on the 1 uF
 
 * The probe sits between the pass device's sense finger and the buffer, a net inside the
 * regulator, so the cells are placed here as top/legwake.spice places them, with its wire loads.
@@ -38,12 +38,13 @@ cpg pg 0 1p
 vprobe isense_in isense_out dc 0 ac 1
 iprobe 0 isense_out dc 0 ac 0
 
-* VOUT through 0.1 ohm to the hold source: 1 nH makes it a short at 0 V, 1 H holds it at
-* DC and leaves the 1 uF with its ESR as the only load at AC
+* VOUT through 0.1 ohm to the hold source: 1 nH makes it a short at 0 V, 10 kH holds it at
+* DC and leaves the 1 uF with its ESR as the only load at AC. The 10 kH resonates with the
+* 1 uF at 1.6 Hz, below the sweep, where 1 H put a notch near 160 Hz into the loop gain.
 cout vout cesr 1u
 resr cesr 0 {esr}
 rshort vout hold_l 0.1
-lhold hold_l hold {vhold > 0 ? 1 : 1n}
+lhold hold_l hold {vhold > 0 ? 10k : 1n}
 vhold hold 0 {vhold}
 
 .nodeset v(vref_ss)=1.2 v(xbias.nbias)=0.8

@@ -259,9 +259,60 @@ proc measure::margin {frequencies gains} {
     error "loop gain never falls through 0 dB up to $high Hz ([format %.2f $db] dB there)"
 }
 
-proc measure::tian {voltage_path current_path} {
+# Smallest phase margin over every fall of |T| through 0 dB, for a loop whose gain dips and
+# rises again (the current limit with VOUT on the 1 uF, where the main loop shapes the low end).
+# A loop that stays under 0 dB over the whole sweep can't oscillate, so it reads the full 180
+# degrees, with no_crossing = 1 and its highest gain printed beside it.
+proc measure::worst_margin {frequencies gains} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $gains]} {
+        error "loop gain needs at least two points, one per frequency"
+    }
+    set first [lindex $gains 0]
+    if {[lindex $first 0] <= 0.0} {
+        error "loop gain at [lindex $frequencies 0] Hz is not positive (phase\
+            [format %.1f [cphase $first]] deg); check the probe orientation, or start the sweep lower"
+    }
+    set phases [phases $gains]
+    set dbs [lmap gain $gains {expr {20.0 * log10(max([cabs $gain], 1e-300))}}]
+    set peak [tcl::mathfunc::max {*}$dbs]
+
+    set worst {}
+    set count [llength $frequencies]
+    for {set index 1} {$index < $count} {incr index} {
+        set before [expr {$index - 1}]
+        set db [lindex $dbs $index]
+        set db_before [lindex $dbs $before]
+        if {$db_before > 0.0 && $db <= 0.0} {
+            set fraction [expr {$db_before / ($db_before - $db)}]
+            set log_low [expr {log10([lindex $frequencies $before])}]
+            set log_high [expr {log10([lindex $frequencies $index])}]
+            set ugf [expr {10.0 ** ($log_low + $fraction * ($log_high - $log_low))}]
+            set phase_low [lindex $phases $before]
+            set phase [expr {$phase_low + $fraction * ([lindex $phases $index] - $phase_low)}]
+            set pm [expr {180.0 + $phase}]
+            if {$worst eq "" || $pm < [dict get $worst pm_deg]} {
+                set worst [dict create pm_deg $pm ugf_hz $ugf]
+            }
+        }
+    }
+    if {$worst ne ""} {
+        return [dict merge $worst [dict create peak_gain_db $peak no_crossing 0]]
+    }
+    if {$peak > 0.0} {
+        error "loop gain never falls through 0 dB up to [lindex $frequencies end] Hz\
+            ([format %.2f [lindex $dbs end]] dB there)"
+    }
+    return [dict create pm_deg 180.0 peak_gain_db $peak no_crossing 1]
+}
+
+proc measure::tian {voltage_path current_path {crossing first}} {
     lassign [tian_runs $voltage_path $current_path] frequencies voltage_run current_run
-    margin $frequencies [tian_gain $voltage_run $current_run]
+    set gains [tian_gain $voltage_run $current_run]
+    switch $crossing {
+        first {return [margin $frequencies $gains]}
+        worst {return [worst_margin $frequencies $gains]}
+        default {error "-crossing takes first or worst, not \"$crossing\""}
+    }
 }
 
 # Settling
@@ -570,7 +621,7 @@ proc measure::main {arguments} {
     set common {-dir {} -prefix {}}
     switch $command {
         tian {
-            set defaults {-voltage tian_v.dat -current tian_i.dat}
+            set defaults {-voltage tian_v.dat -current tian_i.dat -crossing first}
         }
         settle {
             set defaults {-file settle.dat -t0 {} -vector 1 -band 2 -tail 5 -relative final}
@@ -601,7 +652,7 @@ proc measure::main {arguments} {
     switch $command {
         tian {
             set figures [tian [file join $folder [dict get $options -voltage]] \
-                [file join $folder [dict get $options -current]]]
+                [file join $folder [dict get $options -current]] [dict get $options -crossing]]
         }
         settle {
             if {[dict get $options -t0] eq ""} {

@@ -213,6 +213,56 @@ test tian-data-2 {double or half gain, a flipped sign and swapped runs are caugh
         [analytic_margin cases::ldo_gain 10.0 1e8] {double half negated swapped_runs}
 } -result {}
 
+# Loop gains given point by point in dB and degrees, straight in log frequency between points,
+# so each fall through 0 dB and its phase are known exactly
+proc polar_gains {dbs phases} {
+    lmap db $dbs phase $phases {
+        set magnitude [expr {10.0 ** ($db / 20.0)}]
+        set angle [expr {$phase * acos(-1) / 180.0}]
+        list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]
+    }
+}
+set decades {1.0 10.0 100.0 1e3 1e4 1e5 1e6}
+set dip_dbs {10 -10 -10 10 10 -10 -20}
+
+test tian-worst-1 {the later, poorer fall is taken over the first} -body {
+    set gains [polar_gains $dip_dbs {-10 -40 -40 -60 -100 -140 -170}]
+    set result [measure::worst_margin $decades $gains]
+    list [near [dict get $result pm_deg] 60.0 1e-6] \
+        [near [dict get $result ugf_hz] [expr {10.0 ** 4.5}] 1e-3] \
+        [near [dict get [measure::margin $decades $gains] pm_deg] 155.0 1e-6] \
+        [dict get $result no_crossing]
+} -result {1 1 1 0}
+
+test tian-worst-2 {the first fall is taken when it is the poorer} -body {
+    set gains [polar_gains $dip_dbs {-80 -160 -40 -60 -80 -100 -170}]
+    set result [measure::worst_margin $decades $gains]
+    list [near [dict get $result pm_deg] 60.0 1e-6] \
+        [near [dict get $result ugf_hz] [expr {10.0 ** 0.5}] 1e-6]
+} -result {1 1}
+
+test tian-worst-3 {a loop under 0 dB everywhere reads 180 degrees and says so} -body {
+    set gains [polar_gains {-10 -20 -5 -3 -8 -30 -40} {-10 -40 -40 -60 -100 -140 -170}]
+    set result [measure::worst_margin $decades $gains]
+    list [dict get $result pm_deg] [dict get $result no_crossing] \
+        [near [dict get $result peak_gain_db] -3.0 1e-9]
+} -result {180.0 1 1}
+
+test tian-worst-4 {a gain still above 0 dB at the top, or negative at the bottom, is refused} -body {
+    list [catch {measure::worst_margin $decades \
+            [polar_gains {-10 -20 -5 3 8 5 2} {-10 -40 -40 -60 -100 -140 -170}]}] \
+        [catch {measure::worst_margin $decades \
+            [polar_gains $dip_dbs {-170 -175 -40 -60 -100 -140 -170}]}] \
+        [catch {measure::worst_margin {1.0} {{1.0 0.0}}}]
+} -result {1 1 1}
+
+test tian-worst-5 {the command line takes -crossing first or worst only} -body {
+    list [dict get [figures tian -dir $cases -voltage ldo_v.dat -current ldo_i.dat -crossing worst] \
+            no_crossing] \
+        [string match *first* [refused tian -dir $cases -voltage ldo_v.dat -current ldo_i.dat \
+            -crossing last]]
+} -result {0 1}
+
 test tian-data-3 {the committed files are what the generator writes} -setup {
     set fresh [file join $scratch fresh]
     file mkdir $fresh
