@@ -10,6 +10,7 @@ T {sense} 820 -520 0 0 0.3 0.3 {}
 T {reference} 1240 -520 0 0 0.3 0.3 {}
 T {integrator and clamp} 1860 -520 0 0 0.3 0.3 {}
 T {load copy} 2400 -520 0 0 0.3 0.3 {}
+T {fast charge} 2900 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 400 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 100 0 1 {name=p3 lab=ea_out}
@@ -19,8 +20,8 @@ C {devices/ipin.sym} 760 240 0 0 {name=p6 lab=isense}
 C {devices/ipin.sym} -200 -300 0 0 {name=p7 lab=en_hv}
 C {devices/ipin.sym} 1960 250 0 0 {name=p8 lab=en_hv_b}
 C {devices/opin.sym} 620 0 0 0 {name=p9 lab=gate}
-N -200 -400 2700 -400 {}
-N -200 400 2700 400 {}
+N -200 -400 3200 -400 {}
+N -200 400 3200 400 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 -300 0 0 {name=MB2 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 80 -330 80 -400 {}
 N 80 -300 100 -300 {}
@@ -140,17 +141,18 @@ N 1640 -120 2220 -120 {}
 C {devices/lab_wire.sym} 1900 -120 0 0 {name=l3 sig_type=std_logic lab=cd}
 T {30 uA for the clamp,
 zero until ib_lim is up} 1680 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1900 100 0 0 {name=RZ w=0.5e-6 l=46e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1900 100 0 0 {name=RZ w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1900 0 1900 70 {}
 N 1900 130 1900 220 {}
 C {devices/lab_wire.sym} 1900 170 0 0 {name=l4 sig_type=std_logic lab=cz}
-T {250 kohm zero,
-and a fast first
-step of cmp} 1720 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=CC w=18.3e-6 l=18.3e-6 model=cap_cmim spiceprefix=X m=1}
+T {22 kohm, its zero
+above the crossing} 1720 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=CC w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
 N 1900 280 1900 400 {}
-T {0.5 pF, dominant
-pole of the limit} 1720 300 0 0 0.2 0.2 {}
+T {1.35 pF, dominant pole:
+the limit crosses near
+1.6 MHz, a third of the
+gate pole} 1720 300 0 0 0.2 0.2 {}
 N 1900 170 2060 170 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 250 0 0 {name=MRS w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2060 170 2060 220 {}
@@ -207,3 +209,34 @@ C {devices/lab_pin.sym} 2640 -80 0 1 {name=l9 sig_type=std_logic lab=gate}
 T {five times MAP, 2.5 times
 the sense current to the
 follower, 25 uA at 20 mA} 2720 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2960 -300 0 0 {name=MSR w=8u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2980 -330 2980 -400 {}
+N 2980 -300 3000 -300 {}
+N 3000 -300 3000 -400 {}
+N 2900 -300 2940 -300 {}
+C {devices/lab_pin.sym} 2900 -300 0 0 {name=l12 sig_type=std_logic lab=sp}
+T {four units of MSQ,
+2/3 of the sense current} 3020 -370 0 0 0.2 0.2 {}
+N 2980 -270 2980 270 {}
+C {devices/lab_wire.sym} 2980 -100 3 0 {name=l13 sig_type=std_logic lab=fast}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 300 0 0 {name=MLR w=24u l=2u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2980 330 2980 400 {}
+N 2980 300 3000 300 {}
+N 3000 300 3000 400 {}
+N 2900 300 2940 300 {}
+C {devices/lab_pin.sym} 2900 300 0 0 {name=l14 sig_type=std_logic lab=ib_lim}
+T {twelve units of MLD: fast
+rises only above 1.5 times
+the limit, never at a
+steady limiting point} 2860 440 0 0 0.2 0.2 {}
+N 2980 0 3080 0 {}
+N 3080 0 3120 0 {}
+N 3120 0 3120 70 {}
+N 3080 0 3080 100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 100 0 0 {name=MDR w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3120 130 3120 180 {}
+C {devices/lab_pin.sym} 3120 180 0 1 {name=l15 sig_type=std_logic lab=cmp}
+N 3120 100 3160 100 {}
+N 3160 100 3160 400 {}
+T {diode into cmp, so the
+excess charges CC fast} 3140 -60 0 0 0.2 0.2 {}
