@@ -159,7 +159,7 @@ set well_left 8.53
 # Tracks, bottom up: nets of the NMOS row, nets of both rows, nets of the PMOS row. A PMOS exit
 # then never reaches down to an NMOS exit, because the NMOS sit under the current source only.
 set y 7.2
-foreach net {isense ib_lim en_hv_b cz sp cmp lsp cd gi ea_out ib_buf en_hv bx gate} {
+foreach net {en_hv_b cz isense ib_lim fast cmp sp lsp copy cd ea_out gate ceiling ib_buf en_hv} {
     dict set track_y $net $y
     set y [expr {$y + 0.6}]
 }
@@ -167,22 +167,25 @@ foreach net {isense ib_lim en_hv_b cz sp cmp lsp cd gi ea_out ib_buf en_hv bx ga
 # Follower in its own n-well, tied to its source
 place MF1 sg13_hv_pmos 3.5 $pmos_y 5 0.5 4
 
-# Current source: MB1 and MB3 halves on either side of the diode MB0, all 2/1 um units
+# PMOS, all 2/1 um units but MB2: each mirror's output halves on either side of its diode. A
+# PMOS exit that drops to a low track sits over NMOS whose exits end below it.
 set x [expr {$well_left + 0.62}]
 foreach {name w l nf gap} {
     MB2 0.5 0.5 1 1.5
-    MB3A 2 1 10 0.8
-    MB1A 2 1 5 0.8
-    MB0 2 1 1 0.8
-    MB1B 2 1 5 0.8
-    MB3B 2 1 10 1.5
-    MB4 4 0.5 1 1.5
-    MSP 2 1 1 0.8
-    MSQ 2 1 1 1.5
+    MB1A 2 1 3 0.8
+    MB0 2 1 3 0.8
+    MB1B 2 1 2 1.5
+    MAQA 2 1 5 0.8
+    MAP 2 1 2 0.8
+    MAQB 2 1 5 1.5
+    MAC 2 1 8 1.5
     MLQA 2 1 5 0.8
     MLP 2 1 1 0.8
-    MLQB 2 1 5 0.8
-    MGL 2 1 1 0
+    MLQB 2 1 5 1.5
+    MSRA 2 1 2 0.8
+    MSP 2 1 1 0.8
+    MSQ 2 1 1 0.8
+    MSRB 2 1 2 0
 } {
     set aw [expr {$nf * ($l + 0.38) + 0.3}]
     place $name sg13_hv_pmos [expr {$x + $aw / 2.0}] $pmos_y $w $l $nf
@@ -190,17 +193,23 @@ foreach {name w l nf gap} {
 }
 set pmos_end $x
 
-# NMOS: the sense diode halves around its copy MSC, then the reference mirror around MLD
+# NMOS: the sense diode halves around its copy MSC with MSA outside them, then the ib_lim
+# mirror around MLD with MLR outside
 set x 13.0
 foreach {name w l nf gap} {
+    MCL 4 1 1 1.5
+    MSAA 2 2 2 0.8
     MSDA 2 2 3 0.8
     MSC 2 2 1 0.8
-    MSDB 2 2 3 1.5
+    MSDB 2 2 3 0.8
+    MSAB 2 2 1 1.5
+    MLRA 2 2 6 0.8
     MLA 2 2 1 0.8
+    MLSA 2 2 1 0.8
     MLD 2 2 1 0.8
-    MLS 2 2 2 1.5
-    MGI 1 1 1 1.5
-    MCL 4 1 1 1.5
+    MLSB 2 2 1 0.8
+    MLRB 2 2 6 1.5
+    MDR 2 1 1 1.5
     MRS 0.5 1 1 0
 } {
     set aw [expr {$nf * ($l + 0.38) + 0.3}]
@@ -211,17 +220,19 @@ set nmos_end $x
 
 # PMOS wiring: exits go down to the tracks, sources up to the VDD rail
 foreach {name drain gate} {
-    MB3A bx ib_buf  MB1A gate ib_buf  MB0 ib_buf ib_buf  MB1B gate ib_buf  MB3B bx ib_buf
-    MSP sp sp  MSQ cmp sp  MLQA cd lsp  MLP lsp lsp  MLQB cd lsp  MGL gi lsp
+    MB1A gate ib_buf  MB0 ib_buf ib_buf  MB1B gate ib_buf  MAP copy copy  MAC ceiling lsp
+    MLQA cd lsp  MLP lsp lsp  MLQB cd lsp  MSRA fast sp  MSP sp sp  MSQ cmp sp  MSRB fast sp
 } {
     strips $name $drain rail $vdd_y
     gates $name -1 $gate
 }
 strips MB2 ib_buf rail $vdd_y
 gates MB2 -1 en_hv
-strips MB4 gate bx 0
-gates MB4 -1 gi
-foreach name {MB2 MB4 MF1} {
+foreach name {MAQA MAQB} {
+    strips $name gate ceiling 0
+    gates $name -1 copy
+}
+foreach name {MB2 MF1} {
     stubs $name
 }
 widen MB2
@@ -243,14 +254,17 @@ foreach k {1 3} {
 
 # NMOS wiring: exits go up to the tracks, sources down to the VSS rail
 foreach {name drain gate} {
-    MSDA isense isense  MSC sp isense  MSDB isense isense
-    MLA lsp ib_lim  MLD ib_lim ib_lim  MLS cmp ib_lim  MGI gi cmp  MRS cz en_hv_b
+    MSAA copy isense  MSDA isense isense  MSC sp isense  MSDB isense isense  MSAB copy isense
+    MLRA fast ib_lim  MLA lsp ib_lim  MLSA cmp ib_lim  MLD ib_lim ib_lim  MLSB cmp ib_lim
+    MLRB fast ib_lim  MRS cz en_hv_b
 } {
     strips $name $drain rail $vss_y
     gates $name 1 $gate
 }
 strips MCL cd ea_out 0
 gates MCL 1 cmp
+strips MDR fast cmp 0
+gates MDR 1 fast
 widen MRS
 
 # wells and taps
@@ -262,26 +276,19 @@ tap hvnsd hvnsc [expr {$well_left + 0.67}] [expr {$pmos_end - 0.05}] $vdd_y
 hwire metal3 $vdd_y [expr {$well_left + 0.67}] [expr {$pmos_end - 0.05}] 0.6
 tap hvpsd hvpsc 12.5 [expr {$nmos_end + 0.5}] $vss_y
 
-# Passives at the right: RZ as two 23 um rhigh bars in series, then CC
-set bar_y 12.4
-set bar_x {91.5 92.9}
-set head [expr {23 / 2.0 + 0.24}]
-set k 0
-foreach bx $bar_x {
-    incr k
-    box 0 0 0 0
-    magic::gencell sg13g2::rhigh RZ$k w 0.5 l 23 bar 0 guard 0 m 1 nx 1
-    centre RZ$k $bx $bar_y
-    foreach side {1 -1} {
-        set hy [expr {$bar_y + $side * $head}]
-        rect metal2 [expr {$bx - 0.18}] [expr {$hy - 0.25}] [expr {$bx + 0.18}] [expr {$hy + 0.25}]
-    }
+# Passives at the right: RZ as one 8 um rhigh bar, then CC and CE
+set bar_x [expr {$nmos_end + 1.0}]
+set bar_y 12.85
+set head [expr {8 / 2.0 + 0.24}]
+box 0 0 0 0
+magic::gencell sg13g2::rhigh RZ w 0.5 l 8 bar 0 guard 0 m 1 nx 1
+centre RZ $bar_x $bar_y
+foreach side {1 -1} {
+    set hy [expr {$bar_y + $side * $head}]
+    rect metal2 [expr {$bar_x - 0.18}] [expr {$hy - 0.25}] [expr {$bar_x + 0.18}] [expr {$hy + 0.25}]
 }
-set top [expr {$bar_y + $head}]
-set bottom [expr {$bar_y - $head}]
-hwire metal1 $bottom [lindex $bar_x 0] [lindex $bar_x 1] 0.29
-drop [lindex $bar_x 0] $top cmp
-drop [lindex $bar_x 1] $top cz
+drop $bar_x [expr {$bar_y + $head}] cmp
+drop $bar_x [expr {$bar_y - $head}] cz
 
 # capacitors: top plates reach their tracks through TopMetal1, bottom plates the VSS rail
 proc capacitor {name side x y} {
@@ -306,22 +313,26 @@ proc ground {x plate_y} {
     stack $x $::vss_y {via3 via4}
 }
 
-capacitor CE 8.2 53.0 1.6
-set ce_land 55.0
+set cc_land [expr {$bar_x + 1.6}]
+set cc_x [expr {$cc_land + 1.0}]
+capacitor CC 30 $cc_x 1.6
+set cz_y [dict get $track_y cz]
+rect metal6 [expr {$cc_land - 0.7}] [expr {$cz_y - 1.0}] [expr {$cc_x + 3.0}] [expr {$cz_y + 1.0}]
+landing $cc_land $cz_y
+land cz $cc_land
+ground [expr {$cc_x + 10.0}] 1.6
+
+set ce_x [expr {$cc_x + 32.5}]
+capacitor CE 8.2 $ce_x 1.6
+set ce_land [expr {$ce_x + 2.0}]
 rect metal6 [expr {$ce_land - 1.0}] 10.0 [expr {$ce_land + 1.2}] [expr {[dict get $track_y ea_out] + 0.7}]
 landing $ce_land [dict get $track_y ea_out]
 land ea_out $ce_land
-ground 57.7 1.6
+ground [expr {$ce_x + 4.7}] 1.6
+set cell_end [expr {$ce_x + 10.0}]
 
-capacitor CC 18.3 97.5 1.6
-set cc_land [lindex $bar_x 1]
-set cz_y [dict get $track_y cz]
-rect metal6 [expr {$cc_land - 0.7}] [expr {$cz_y - 1.0}] 98.8 [expr {$cz_y + 1.0}]
-landing $cc_land $cz_y
-ground 107.25 1.6
-
-# VSS rail on Metal3 from the follower's drains to CC
-hwire metal3 $vss_y 1.2 108.5 0.6
+# VSS rail on Metal3 from the follower's drains to CE
+hwire metal3 $vss_y 1.2 $cell_end 0.6
 
 # tracks
 dict for {net xs} $track_x {
