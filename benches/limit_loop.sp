@@ -47,11 +47,68 @@ rshort vout hold_l 0.1
 lhold hold_l hold {vhold > 0 ? 10k : 1n}
 vhold hold 0 {vhold}
 
-.nodeset v(vref_ss)=1.2 v(xbias.nbias)=0.8
+* Newton can't find the operating point with VOUT held near its level from scratch, and the
+* transient fallback settles with the pass device off. So a dc sweep from the short comes close,
+* and the nodesets of the operating point are its last values. The sweep stops at 1.09 V because
+* it can't pass power-good's latch turning over at 1.104 V.
+.param start_gate={vdd-1.35} start_ea={vdd-2.15} start_cmp={vdd-1.0} start_cz={vdd-1.0} start_cd={vdd-0.3}
++ start_sp={vdd-0.9} start_lsp={vdd-0.9} start_copy={vdd-0.9} start_ceiling={vdd-0.2} start_fast=0.1 start_isense=0.7
++ start_ss=1.2
+.csparam hold_level={vhold}
+.nodeset v(xbias.nbias)=0.8 v(gate)={start_gate} v(ea_out)={start_ea} v(xbuffer.cmp)={start_cmp}
++ v(xbuffer.cz)={start_cz} v(xbuffer.cd)={start_cd} v(xbuffer.sp)={start_sp} v(xbuffer.lsp)={start_lsp}
++ v(xbuffer.copy)={start_copy} v(xbuffer.ceiling)={start_ceiling} v(xbuffer.fast)={start_fast}
++ v(isense_in)={start_isense} v(vref_ss)={start_ss}
 
 .control
 set num_threads=1
 save v(isense_in) v(isense_out) i(vprobe) v(gate) v(ea_out) v(xbuffer.cmp) i(vdd)
+save v(xbuffer.cz) v(xbuffer.cd) v(xbuffer.sp) v(xbuffer.lsp) v(xbuffer.copy) v(xbuffer.ceiling)
+save v(xbuffer.fast) v(vref_ss)
+
+* hold reached from the short
+if hold_level > 0
+  let sweep_end = min(hold_level, 1.09)
+  dc vhold 0 $&sweep_end 0.01
+  let last = length(v(gate)) - 1
+  let swept = v(gate)
+  let value = swept[last]
+  alterparam start_gate = $&value
+  let swept = v(ea_out)
+  let value = swept[last]
+  alterparam start_ea = $&value
+  let swept = v(xbuffer.cmp)
+  let value = swept[last]
+  alterparam start_cmp = $&value
+  let swept = v(xbuffer.cz)
+  let value = swept[last]
+  alterparam start_cz = $&value
+  let swept = v(xbuffer.cd)
+  let value = swept[last]
+  alterparam start_cd = $&value
+  let swept = v(xbuffer.sp)
+  let value = swept[last]
+  alterparam start_sp = $&value
+  let swept = v(xbuffer.lsp)
+  let value = swept[last]
+  alterparam start_lsp = $&value
+  let swept = v(xbuffer.copy)
+  let value = swept[last]
+  alterparam start_copy = $&value
+  let swept = v(xbuffer.ceiling)
+  let value = swept[last]
+  alterparam start_ceiling = $&value
+  let swept = v(xbuffer.fast)
+  let value = swept[last]
+  alterparam start_fast = $&value
+  let swept = v(isense_in)
+  let value = swept[last]
+  alterparam start_isense = $&value
+  let swept = v(vref_ss)
+  let value = swept[last]
+  alterparam start_ss = $&value
+  reset
+end
 
 op
 let supply_ma = -i(vdd)*1e3

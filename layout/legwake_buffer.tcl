@@ -156,8 +156,8 @@ set vss_y 0.8
 set follower_tap_y 22.2
 set well_left 8.53
 
-# Tracks, bottom up: nets of the NMOS row, nets of both rows, nets of the PMOS row. A PMOS exit
-# then never reaches down to an NMOS exit, because the NMOS sit under the current source only.
+# Tracks, bottom up: nets of the NMOS row, nets of both rows, nets of the PMOS row. Exits of the
+# two rows share Metal3, so every NMOS under a PMOS exit to a shared track ends on a lower track.
 set y 7.2
 foreach net {en_hv_b cz isense ib_lim fast cmp sp lsp copy cd ea_out gate ceiling ib_buf en_hv} {
     dict set track_y $net $y
@@ -167,8 +167,7 @@ foreach net {en_hv_b cz isense ib_lim fast cmp sp lsp copy cd ea_out gate ceilin
 # Follower in its own n-well, tied to its source
 place MF1 sg13_hv_pmos 3.5 $pmos_y 5 0.5 4
 
-# PMOS, all 2/1 um units but MB2: each mirror's output halves on either side of its diode. A
-# PMOS exit that drops to a low track sits over NMOS whose exits end below it.
+# PMOS, all 2/1 um units but MB2, each mirror's output halves on either side of its diode
 set x [expr {$well_left + 0.62}]
 foreach {name w l nf gap} {
     MB2 0.5 0.5 1 1.5
