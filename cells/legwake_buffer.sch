@@ -64,8 +64,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=CE w=8.2e-6 l=8.2e-6 model=cap_cmim
 N 400 220 400 100 {}
 N 400 280 400 400 {}
 T {100 fF damps the ea_out
-and gate section, 74 deg
-at 20 mA and 0.5 ohm} 200 300 0 0 0.2 0.2 {}
+and gate section} 200 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 300 0 1 {name=MSD w=12u l=2u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 840 330 840 400 {}
 N 840 300 820 300 {}
