@@ -229,3 +229,11 @@ C {devices/lab_pin.sym} 2400 -250 0 1 {name=l202 sig_type=std_logic lab=VSS}
 T {20 fF holds the NOR stack's middle node
 below VDD while the supply ramps; left
 alone it floated 0.1 V above VDD} 2460 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -120 0 0 {name=MLN w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -150 0 1 {name=l203 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 2380 -120 0 0 {name=l204 sig_type=std_logic lab=en_hv_b}
+C {devices/lab_pin.sym} 2420 -90 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -120 0 1 {name=l206 sig_type=std_logic lab=VSS}
+T {n2 to VSS in shutdown: with all three PMOS off
+it has no DC path, and the operating point
+failed at slow_cold} 2460 -130 0 0 0.2 0.2 {}
