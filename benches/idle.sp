@@ -23,13 +23,18 @@ cout vout cesr 1u
 resr cesr 0 {esr}
 cpg pg 0 1p
 
-* The pass device leaks into the output in shutdown, so hold VOUT at 0 V for the operating point.
-.ic v(vout)=0
+* Start Newton from shutdown, the only DC state with EN low. From its first guess of 0 V on
+* every node it reads the level shifter as enabled, and the operating point then fails at typical.
+.nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
 
 .control
 set num_threads=1
 save v(vout) i(vdd) i(vlog) i(vref)
 tran 20n 1m 0 0.5u
+
+* VOUT at the enable edge, from the shutdown operating point
+let vout_mv = v(vout)*1e3
+meas tran enable_vout_mv find vout_mv at=10u
 
 * supply currents as delivered by each source
 * At no load the loop trims VOUT up slowly, and the capacitor still draws about 2 uA at 400 us,

@@ -25,13 +25,18 @@ cpg pg 0 1p
 vset set 0 pwl(0 1m 200u 1m 201u 20m 300u 20m 301u 1m)
 bload vout 0 i=v(set)*min(1, max(v(vout), 0)/0.5)
 
-* The pass device leaks into the output in shutdown, so hold VOUT at 0 V for the operating point.
-.ic v(vout)=0
+* Start Newton from shutdown, the only DC state with EN low. From its first guess of 0 V on
+* every node it reads the level shifter as enabled, and the operating point then fails at typical.
+.nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
 
 .control
 set num_threads=1
 save v(vout)
 tran 10n 400u 0 0.1u
+
+* VOUT at the enable edge, from the shutdown operating point
+let vout_mv = v(vout)*1e3
+meas tran enable_vout_mv find vout_mv at=10u
 
 * step up
 meas tran vout_1ma_v find v(vout) at=200u

@@ -30,15 +30,18 @@ rload vout 0 1.2k
 vshort short_cmd 0 pwl(0 0 250u 0 250.1u 1 350u 1 350.1u 0)
 bshort vout 0 i=v(vout)*v(short_cmd)/0.1
 
-.ic v(vout)=0
-
-* The enable latch has two states with EN low at the operating point; start it in shutdown.
+* Start Newton from shutdown, the only DC state with EN low. From its first guess of 0 V on
+* every node it reads the level shifter as enabled, and the operating point then fails at typical.
 .nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
 
 .control
 set num_threads=1
 save v(vout) i(vdd)
 tran 10n 500u 0 0.1u
+
+* VOUT at the enable edge, from the shutdown operating point
+let vout_mv = v(vout)*1e3
+meas tran enable_vout_mv find vout_mv at=10u
 
 let supply_ma = -i(vdd)*1e3
 wrdata short.dat v(vout) supply_ma

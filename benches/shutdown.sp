@@ -1,4 +1,4 @@
-Legwake shutdown current with EN low and the output discharged, transient bench
+Legwake shutdown current with EN low, transient bench
 
 .include $ROOT/top/legwake.spice
 
@@ -23,17 +23,18 @@ cout vout cesr 1u
 resr cesr 0 {esr}
 cpg pg 0 1p
 
-* Start from a discharged output. The pass leakage charges 1 uF at well under 1 V/s, so VOUT
-* stays near 0 V over the run.
-.ic v(vout)=0
-
-* The enable latch has two states with EN low at the operating point; start it in shutdown.
+* Start Newton from shutdown, the only DC state with EN low. From its first guess of 0 V on
+* every node it reads the level shifter as enabled, and the operating point then fails at typical.
 .nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
 
 .control
 set num_threads=1
 save v(vout) i(vdd) i(vlog) i(vref)
 tran 100n 200u 0 1u
+
+* VOUT of the shutdown operating point
+let vout_mv = v(vout)*1e3
+meas tran start_vout_mv find vout_mv at=0
 
 * currents delivered by each source, after the start
 let supply_ua = -i(vdd)*1e6
@@ -44,7 +45,6 @@ meas tran isd_vddl_ua avg logic_ua from=100u to=200u
 meas tran isd_vref_ua avg reference_ua from=100u to=200u
 let total = isd_vdd_ua + isd_vddl_ua + isd_vref_ua
 echo "isd_ua = $&total"
-let vout_mv = v(vout)*1e3
 meas tran shutdown_vout_mv find vout_mv at=200u
 .endc
 .end
