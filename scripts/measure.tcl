@@ -390,6 +390,23 @@ proc measure::settle {times values t0 {band 2.0} {tail 5.0} {relative final}} {
     dict create settle_us [expr {($settled - $t0) * 1e6}] overshoot_pct $overshoot
 }
 
+# Samples up to and including time end, for a record that goes on to other events.
+proc measure::until {times values end} {
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time > $end} {
+            break
+        }
+        lappend kept_times $time
+        lappend kept_values $value
+    }
+    if {[llength $kept_times] < 2} {
+        error "fewer than two samples up to $end s"
+    }
+    list $kept_times $kept_values
+}
+
 # Drive floor
 
 # Gate drive margin from a load sweep. The floor is the gate voltage at the first load above
@@ -573,7 +590,7 @@ proc measure::main {arguments} {
             set defaults {-voltage tian_v.dat -current tian_i.dat}
         }
         settle {
-            set defaults {-file settle.dat -t0 {} -vector 1 -band 2 -tail 5 -relative final}
+            set defaults {-file settle.dat -t0 {} -end {} -vector 1 -band 2 -tail 5 -relative final}
         }
         floor {
             set defaults {-file floor.dat -load 0.02 -drop 1}
@@ -610,7 +627,12 @@ proc measure::main {arguments} {
             set path [file join $folder [dict get $options -file]]
             lassign [split_vectors $path [read_table $path {2 4}] 2] times vectors
             set index [vector_index $options [llength $vectors] $path]
-            set figures [settle $times [lindex $vectors $index] [number $options -t0] \
+            set values [lindex $vectors $index]
+            if {[dict get $options -end] ne ""} {
+                forward $times
+                lassign [until $times $values [number $options -end]] times values
+            }
+            set figures [settle $times $values [number $options -t0] \
                 [number $options -band] [number $options -tail] [dict get $options -relative]]
         }
         floor {

@@ -344,6 +344,31 @@ test settle-9 {settle needs t0} -body {
     refused settle -dir $cases -file settle_rise.dat
 } -match glob -result {*-t0*}
 
+test settle-10 {-end keeps the first event of a record that goes on to a second} -body {
+    namespace upvar cases::step high high
+    set channel [open [file join $cases settle_rise.dat] r]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    foreach time {202e-6 204e-6 220e-6 260e-6 300e-6} {
+        set value [expr {0.5 * $high}]
+        lappend rows "$time $value $time $high"
+    }
+    set path [file join $scratch settle_restart.dat]
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+
+    set kept [figures settle -dir $scratch -file settle_restart.dat -t0 10e-6 -end 200e-6]
+    list [near [dict get $kept settle_us] $ideal_us 0.01] \
+        [expr {[dict get [figures settle -dir $scratch -file settle_restart.dat -t0 10e-6] \
+            settle_us] > 190}]
+} -result {1 1}
+
+test settle-11 {-end before t0, or not a number, is refused} -body {
+    list [refused settle -dir $cases -file settle_rise.dat -t0 10e-6 -end 5e-6] \
+        [refused settle -dir $cases -file settle_rise.dat -t0 10e-6 -end 60us]
+} -match glob -result {*outside the record* *-end needs a number*}
+
 # Drive floor
 
 # Analytic floor of the generated sweep
