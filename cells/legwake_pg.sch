@@ -237,3 +237,14 @@ C {devices/lab_pin.sym} 2420 -120 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {n2 to VSS in shutdown: with all three PMOS off
 it has no DC path, and the operating point
 failed at slow_cold} 2460 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 840 0 0 {name=MAT w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 810 0 1 {name=l207 sig_type=std_logic lab=ta}
+C {devices/lab_pin.sym} 380 840 0 0 {name=l208 sig_type=std_logic lab=en_hv_b}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 840 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {tail held in shutdown: no DC path} 460 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 840 0 0 {name=MBT w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 810 0 1 {name=l211 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 780 840 0 0 {name=l212 sig_type=std_logic lab=en_hv_b}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 840 0 1 {name=l214 sig_type=std_logic lab=VSS}
