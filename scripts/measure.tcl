@@ -390,8 +390,11 @@ proc measure::settle {times values t0 {band 2.0} {tail 5.0} {relative final}} {
     dict create settle_us [expr {($settled - $t0) * 1e6}] overshoot_pct $overshoot
 }
 
-# Samples up to and including time end, for a record that goes on to other events.
-proc measure::until {times values end} {
+# The part of a record up to a time, which must lie inside it.
+proc measure::before {times values end} {
+    if {$end > [lindex $times end]} {
+        error "the record ends at [lindex $times end] s, before $end s"
+    }
     set kept_times {}
     set kept_values {}
     foreach time $times value $values {
@@ -400,9 +403,6 @@ proc measure::until {times values end} {
         }
         lappend kept_times $time
         lappend kept_values $value
-    }
-    if {[llength $kept_times] < 2} {
-        error "fewer than two samples up to $end s"
     }
     list $kept_times $kept_values
 }
@@ -630,7 +630,7 @@ proc measure::main {arguments} {
             set values [lindex $vectors $index]
             if {[dict get $options -end] ne ""} {
                 forward $times
-                lassign [until $times $values [number $options -end]] times values
+                lassign [before $times $values [number $options -end]] times values
             }
             set figures [settle $times $values [number $options -t0] \
                 [number $options -band] [number $options -tail] [dict get $options -relative]]

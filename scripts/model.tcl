@@ -94,23 +94,6 @@ proc model::record {path} {
     list $times [lindex $vectors 0]
 }
 
-# The part of a record up to a time, which must lie inside it.
-proc model::before {times values end} {
-    if {$end > [lindex $times end]} {
-        error "the record ends at [lindex $times end] s, before $end s"
-    }
-    set kept_times {}
-    set kept_values {}
-    foreach time $times value $values {
-        if {$time > $end} {
-            break
-        }
-        lappend kept_times $time
-        lappend kept_values $value
-    }
-    list $kept_times $kept_values
-}
-
 # Fall of a signal from its value at start to its lowest point between start and end.
 proc model::undershoot {times values start end} {
     measure::forward $times
@@ -135,8 +118,8 @@ proc model::response {vout_path current_path} {
     variable end_s
     lassign [record $vout_path] times vout
     lassign [record $current_path] current_times current
-    lassign [before $times $vout $step_s] wake_times wake_vout
-    lassign [before $current_times $current $step_s] wake_current_times wake_current
+    lassign [measure::before $times $vout $step_s] wake_times wake_vout
+    lassign [measure::before $current_times $current $step_s] wake_current_times wake_current
 
     set settle [measure::settle $wake_times $wake_vout $enable_s]
     set inrush [measure::window $wake_current_times $wake_current 1e-6 $enable_s]

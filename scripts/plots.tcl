@@ -83,6 +83,7 @@ foreach corner {typical slow_cold fast_hot} {
 gnuplot "[style]
 set output '$out/wake.png'
 set xlabel 'time (us), EN rises at 10 us'
+set xrange \[0:400\]
 set ylabel 'VOUT (V)'
 set title 'Wake-up at 1 mA, 1 uF with 10 mohm ESR'
 plot [join $lines {, }]"

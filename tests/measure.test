@@ -369,6 +369,18 @@ test settle-11 {-end before t0, or not a number, is refused} -body {
         [refused settle -dir $cases -file settle_rise.dat -t0 10e-6 -end 60us]
 } -match glob -result {*outside the record* *-end needs a number*}
 
+test settle-12 {-end beyond the record is refused} -body {
+    refused settle -dir $cases -file settle_rise.dat -t0 10e-6 -end 300e-6
+} -match glob -result {*the record ends at 0.0002 s, before 300e-6 s}
+
+test before-cut {the record is cut at the given time} -body {
+    measure::before {0 1 2 3} {5 6 7 8} 2
+} -result {{0 1 2} {5 6 7}}
+
+test before-short {a record that ends before the cut fails} -body {
+    measure::before {0 1 2} {5 6 7} 2.5
+} -returnCodes error -match glob -result {*before 2.5 s}
+
 # Drive floor
 
 # Analytic floor of the generated sweep

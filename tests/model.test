@@ -235,14 +235,6 @@ test undershoot-outside {a span beyond the record fails} -body {
     model::undershoot {0 250e-6 280e-6} {1.2 1.2 1.19} 250e-6 300e-6
 } -returnCodes error -match glob -result {*not inside the record}
 
-test before-cut {the record is cut at the given time} -body {
-    model::before {0 1 2 3} {5 6 7 8} 2
-} -result {{0 1 2} {5 6 7}}
-
-test before-short {a record that ends before the cut fails} -body {
-    model::before {0 1 2} {5 6 7} 2.5
-} -returnCodes error -match glob -result {*before 2.5 s}
-
 test response-known {wake-up, inrush and undershoot of records with known answers} -body {
     lassign [bench_records known 17e-6] vout current
     set figures [model::response $vout $current]
