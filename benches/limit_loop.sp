@@ -46,10 +46,12 @@ rshort vout hold_l 0.1
 lhold hold_l hold {vhold > 0 ? 1 : 1n}
 vhold hold 0 {vhold}
 
-* Start Newton in the limiting state, with VOUT at the hold level. From the bias node sets alone
-* the operating point failed with VOUT held at 1.1 and 1.15 V, and the transient fallback left
-* VOUT at 0.16 V at typical, because the 1 H and the 1 uF had not settled.
+* Start Newton in the limiting state: VOUT at the hold level and the gate boost on (gi low).
+* From the bias node sets alone the operating point failed with VOUT held at 1.1 and 1.15 V, and
+* the transient fallback left VOUT at 0.16 V at typical, because the 1 H and the 1 uF had not
+* settled.
 .nodeset v(vref_ss)=1.2 v(xbias.nbias)=0.8 v(vout)={vhold} v(gate)={vdd-1.3} v(ea_out)={vdd-2.3}
++ v(xbuffer.gi)=0
 
 .control
 set num_threads=1
