@@ -248,17 +248,3 @@ C {devices/lab_pin.sym} 820 810 0 1 {name=l211 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 780 840 0 0 {name=l212 sig_type=std_logic lab=en_hv_b}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 840 0 1 {name=l214 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MAU w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l215 sig_type=std_logic lab=da1}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l216 sig_type=std_logic lab=en_hv}
-C {devices/lab_pin.sym} 420 970 0 1 {name=l217 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 1000 0 1 {name=l218 sig_type=std_logic lab=VDD}
-T {load diode to VDD in shutdown} 460 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1000 0 0 {name=MBU w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l219 sig_type=std_logic lab=db1}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l220 sig_type=std_logic lab=en_hv}
-C {devices/lab_pin.sym} 820 970 0 1 {name=l221 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 1000 0 1 {name=l222 sig_type=std_logic lab=VDD}
-T {A diode with no current has no
-conductance at -40 C, and the shutdown
-operating point failed there} 860 990 0 0 0.2 0.2 {}
