@@ -23,7 +23,8 @@ vsense sense 0 0
 x1 vdd 0 vddl vref en vout sense pg legwake
 cpg pg 0 1p
 
-* The enable latch has two states with EN low at the operating point; start it in shutdown.
+* Start Newton from shutdown, the only DC state with EN low. From its first guess of 0 V on
+* every node it reads the level shifter as enabled, and the operating point then fails at typical.
 .nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
 
 .control

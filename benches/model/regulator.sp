@@ -25,10 +25,8 @@ cpg pg 0 1p
 vset set 0 pwl(0 1m 250u 1m 251u 20m)
 bload vout 0 i=v(set)*min(1, max(v(vout), 0)/0.5)
 
-* The pass device leaks into the output in shutdown, so hold VOUT at 0 V for the operating point.
-.ic v(vout)=0
-
-* The enable latch has two states with EN low at the operating point; start it in shutdown.
+* Start Newton from shutdown, the only DC state with EN low. From its first guess of 0 V on
+* every node it reads the level shifter as enabled, and the operating point then fails at typical.
 .nodeset v(x1.xswitch.shift)={vdd} v(x1.xswitch.run)=0 v(x1.en_hv_b)={vdd} v(x1.en_hv)=0
 
 .control
