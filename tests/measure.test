@@ -394,6 +394,43 @@ test settle-9 {settle needs t0} -body {
     refused settle -dir $cases -file settle_rise.dat
 } -match glob -result {*-t0*}
 
+test settle-10 {-end keeps the first event of a record that goes on to a second} -body {
+    namespace upvar cases::step high high
+    set channel [open [file join $cases settle_rise.dat] r]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    foreach time {202e-6 204e-6 220e-6 260e-6 300e-6} {
+        set value [expr {0.5 * $high}]
+        lappend rows "$time $value $time $high"
+    }
+    set path [file join $scratch settle_restart.dat]
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+
+    set kept [figures settle -dir $scratch -file settle_restart.dat -t0 10e-6 -end 200e-6]
+    list [near [dict get $kept settle_us] $ideal_us 0.01] \
+        [expr {[dict get [figures settle -dir $scratch -file settle_restart.dat -t0 10e-6] \
+            settle_us] > 190}]
+} -result {1 1}
+
+test settle-11 {-end before t0, or not a number, is refused} -body {
+    list [refused settle -dir $cases -file settle_rise.dat -t0 10e-6 -end 5e-6] \
+        [refused settle -dir $cases -file settle_rise.dat -t0 10e-6 -end 60us]
+} -match glob -result {*outside the record* *-end needs a number*}
+
+test settle-12 {-end beyond the record is refused} -body {
+    refused settle -dir $cases -file settle_rise.dat -t0 10e-6 -end 300e-6
+} -match glob -result {*the record ends at 0.0002 s, before 300e-6 s}
+
+test before-cut {the record is cut at the given time} -body {
+    measure::before {0 1 2 3} {5 6 7 8} 2
+} -result {{0 1 2} {5 6 7}}
+
+test before-short {a record that ends before the cut fails} -body {
+    measure::before {0 1 2} {5 6 7} 2.5
+} -returnCodes error -match glob -result {*before 2.5 s}
+
 # Drive floor
 
 # Analytic floor of the generated sweep
