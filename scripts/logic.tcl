@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] require.tcl]
 require_kit
-require_tool yosys
+require_tool yosys iverilog
 
 set top legwake_seq
 set out build/logic
@@ -22,7 +22,9 @@ if {![file isfile $rtl]} {
 set stdcell $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set kit_spice $stdcell/spice/sg13g2_stdcell.spice
-foreach path [list $liberty $kit_spice] {
+set kit_verilog $stdcell/verilog
+set shell benches/logic/legwake_seq_cosim.sv
+foreach path [list $liberty $kit_spice $kit_verilog/sg13g2_stdcell.v $kit_verilog/sg13g2_udp.v $shell] {
     if {![file isfile $path]} {
         fail "the kit has no $path"
     }
@@ -155,3 +157,27 @@ foreach line [lsort -dictionary $instances] {
 puts $handle ".ends $top"
 close $handle
 puts "[llength $instances] cells in $spice"
+
+# Icarus rejects the kit's specify blocks, so the runs use a copy without them. The timing checks'
+# delayed pins become the pins themselves, which is what they are with zero delays.
+set handle [open $kit_verilog/sg13g2_stdcell.v]
+set text [read $handle]
+close $handle
+set blocks [regsub -all {\mspecify\M.*?\mendspecify\M} $text {} text]
+regsub -all {\mdelayed_(\w+)} $text {\1} text
+if {$blocks == 0 || [regexp {\mspecify\M|\m\$setuphold\M} $text]} {
+    fail "specify blocks of $kit_verilog/sg13g2_stdcell.v not removed"
+}
+set cells $out/sg13g2_stdcell_functional.v
+set handle [open $cells w]
+puts $handle "// sg13g2_stdcell.v of the kit without its specify blocks, written by scripts/logic.tcl"
+puts -nonewline $handle $text
+close $handle
+
+# Icarus image for the system bench's co-simulation
+set image $out/$top.vvp
+file delete $image
+if {[catch {exec iverilog -g2012 -s legwake_seq_cosim -o $image $shell $verilog $kit_verilog/sg13g2_udp.v $cells 2>@1} message]} {
+    fail "the co-simulation image does not compile:\n$message"
+}
+puts "co-simulation image $image"

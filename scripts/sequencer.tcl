@@ -35,22 +35,8 @@ if {[catch {exec [info nameofexecutable] scripts/logic.tcl -out $work/gate -rtl 
 }
 set netlist $work/gate/legwake_seq.v
 
-# Icarus rejects the kit's specify blocks, so the runs use a copy without them. The timing checks'
-# delayed pins become the pins themselves, which is what they are with zero delays.
 set kit_verilog $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-set handle [open $kit_verilog/sg13g2_stdcell.v]
-set text [read $handle]
-close $handle
-set blocks [regsub -all {\mspecify\M.*?\mendspecify\M} $text {} text]
-regsub -all {\mdelayed_(\w+)} $text {\1} text
-if {$blocks == 0 || [regexp {\mspecify\M|\m\$setuphold\M} $text]} {
-    fail "specify blocks of $kit_verilog/sg13g2_stdcell.v not removed"
-}
-set cells $work/sg13g2_stdcell_functional.v
-set handle [open $cells w]
-puts $handle "// sg13g2_stdcell.v of the kit without its specify blocks, written by scripts/sequencer.tcl"
-puts -nonewline $handle $text
-close $handle
+set cells $work/gate/sg13g2_stdcell_functional.v
 set gate [list $netlist $kit_verilog/sg13g2_udp.v $cells]
 
 # Runs: name, testbench, design files, figures that its output must hold
