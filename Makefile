@@ -2,7 +2,7 @@
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist logic layout benches characterise crossings datasheet flow tests signoff test plots layout-plots clean
+.PHONY: all netlist logic layout benches characterise crossings system-transistors datasheet flow tests signoff test plots layout-plots clean
 
 all: netlist
 
@@ -23,6 +23,9 @@ characterise:
 
 crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl
+
+system-transistors: netlist logic layout
+	$(TCLSH) scripts/system_transistors.tcl
 
 datasheet: netlist
 	$(TCLSH) scripts/datasheet.tcl
