@@ -59,7 +59,7 @@ bload vout 0 i=v(set)*min(1, max(v(vout), 0)/0.5)
 
 .control
 set num_threads=1
-save v(vdd) v(vddl) v(clk) v(rst_n) v(req) v(en_q) v(en) v(ready) v(fault) v(vout) v(pg) v(x1.gate) v(x1.en_hv) v(x1.vref_ss) v(x1.xpg.tap_hi)
+save v(vdd) v(vddl) v(en_q) v(en) v(ready) v(fault) v(vout) v(pg) v(x1.gate) v(x1.en_hv) v(x1.vref_ss) v(x1.xpg.tap_hi)
 tran 0.1u 440u 0 0.1u
 
 * levels from the run
