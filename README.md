@@ -98,8 +98,12 @@ system bench with the sequencer's 1,100 transistors (about 20 minutes at typical
 and 50 at slow_cold). The system bench now runs the sequencer's gate-level netlist in Icarus
 beside the transistors. Its 440 us take 2.1 minutes at typical, 2.6 at slow_cold and 2.2 at
 fast_hot on one core, with 0 failed checks at each (`signoff sim` runs of 2026-12-25 from 19:45
-to 19:51 UTC, extracted core). A whole CI run has not been timed since that change. The run
-with the sequencer at transistor level is kept outside CI as `make system-transistors`.
+to 19:51 UTC, extracted core). The regulator's configuration alone, `signoff run
+signoff/legwake.toml -j 2` from 20:13 UTC, then took 21 minutes on 2 cores and ended SIGNOFF OPEN
+on limit_handover alone, with function_typical and function met at every corner and the same
+figures. A whole CI run has not been timed since that change. The run with the sequencer at
+transistor level is kept outside CI as `make system-transistors` (14.6 minutes at typical, 0
+failed checks, a run of 20:00 UTC).
 
 The system bench's key events, in us from the edge that starts each unless another unit is given:
 
