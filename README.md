@@ -103,7 +103,7 @@ signoff/legwake.toml -j 2` from 20:13 UTC, then took 21 minutes on 2 cores and e
 on limit_handover alone, with function_typical and function met at every corner and the same
 figures. A whole CI run has not been timed since that change. The run with the sequencer at
 transistor level is kept outside CI as `make system-transistors` (14.6 minutes at typical, 0
-failed checks, a run of 20:00 UTC).
+failed checks, a run from 19:53 UTC).
 
 The system bench's key events, in us from the edge that starts each unless another unit is given:
 
