@@ -101,7 +101,9 @@ fast_hot on one core, with 0 failed checks at each (`signoff sim` runs of 2026-1
 to 19:51 UTC, extracted core). The regulator's configuration alone, `signoff run
 signoff/legwake.toml -j 2` from 20:13 UTC, then took 21 minutes on 2 cores and ended SIGNOFF OPEN
 on limit_handover alone, with function_typical and function met at every corner and the same
-figures. A whole CI run has not been timed since that change. The run with the sequencer at
+figures. `.ci/run` on a clean clone with an empty HOME, held to 2 cores by `taskset -c 0,1`
+(commit 42e1b14, from 20:42 UTC), ended `6 passed, 0 failed` in 22.3 minutes, with the same
+verdicts. A CI run on 8 cores has not been timed since that change. The run with the sequencer at
 transistor level is kept outside CI as `make system-transistors` (14.6 minutes at typical, 0
 failed checks, a run from 19:53 UTC).
 
