@@ -231,3 +231,87 @@ ran no simulation (R18 to R22).
        from the bench.
      - rows function_typical and function (system bench) and sequence (sequence bench), at every
        corner.
+
+Review of release 0.3 and of the plan of release 0.4
+----------------------------------------------------
+
+Release 0.3 was read as at a design review, its cells, benches, pending list and plots by reading
+and its figures by a clean CI run and by runs at the three corners (R24, R25, R30). One reader who
+had no part in the plan then read the specification and the changed plan without simulating
+(R26 to R29). R25 replaces R23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R24
+     - serious
+     - An overload that holds VOUT between 1.1 and 1.17 V at slow_cold keeps the current limit
+       ringing near 15 MHz at 15 mA peak to peak. With VOUT held at 1.1 and 1.15 V the limit's
+       loop had -24 and -40 degrees, because the gate boost was a second, linear path from cmp
+       to the gate that bypassed cmp's capacitor.
+     - The boost is gone. The limit reaches the gate only through cmp, the clamp MCL, ea_out and
+       the follower, and cmp's capacitor is 1.35 pF with a 22 kohm zero, so the limit crosses
+       near 1.5 MHz, a third of the gate pole. A sense copy charges cmp through a diode only
+       above 1.5 times the limit, which is off at every steady limiting point.
+     - limit_loop bench with VOUT held at 0, 0.6, 1.1, 1.15 and 1.18 V (rows limit_margin and
+       limit_handover), overload bench (row overload_ripple), all at every corner and once at
+       the crossings.
+   * - R25
+     - serious
+     - The system bench with the sequencer's 1,100 PSP devices took 20 to 50 minutes a corner
+       and stopped on a too-small time step at fast_hot, so the row function had no value
+       there.
+     - The system bench runs the sequencer's gate-level netlist on the kit's Verilog cell models
+       in Icarus through d_cosim, and en reaches EN through the kit's sg13g2_buf_1 at transistor
+       level on VDDL. The transistor-level run stays as ``make system-transistors``.
+     - rows function_typical and function at every corner; CI times on 8 and 2 cores in the
+       README.
+   * - R26
+     - medium
+     - VDDL lost for 10 us while running. The sequencer in Icarus keeps its state, so the
+       regulator would restart at once when VDDL returns, where the chip's sequencer loses its
+       state and holds en low for 16 cycles.
+     - The bench's reset follows VDDL, so the sequencer is in reset whenever VDDL is below the
+       bridge's low threshold, as the chip's power-on reset would hold it.
+     - system bench, checks of EN low for 16 cycles after VDDL returns (row function).
+   * - R27
+     - medium
+     - An adaptive follower with a copy ratio of 2 keeps 30 uA at 20 mA only with a fixed 10 uA,
+       53.5 uA in all at no load. Every limit figure had been taken with the boost fully on.
+     - The follower's source is 5 uA plus 2.5 times the sense current, with a ceiling from
+       ib_lim near its 20 mA share, so the drive floor does not rise. Every limit row was
+       measured again.
+     - idle bench (quiescent_stretch), loop bench at slow_cold, drive bench at slow, 125 C,
+       2.7 V, short, wake and limit_loop rows.
+   * - R28
+     - medium
+     - An overload bench of fixed resistive steps misses the hand-over band, which is 7% wide in
+       load resistance, where both loops act.
+     - The overload bench clamps VOUT stiffly at 1.10, 1.15 and 1.18 V besides its resistive
+       steps, and measures the supply current's peak-to-peak at each.
+     - overload bench, row overload_ripple at every corner and the crossings.
+   * - R29
+     - low
+     - A rule of VOUT under 5 mV at the enable edge would fail at fast_hot with no load, where
+       the pass device's leakage into the bleed sets about 55 mV.
+     - Benches that start in shutdown begin from its DC state and print VOUT at the enable
+       edge. The wake bench's 1.2 kohm load keeps it under 5 mV. The false 56 mV start at
+       slow_cold was an operating point with no DC path to three nodes of the power-good
+       comparator in shutdown, which now have switches.
+     - wake, short, load_step, idle, line_step and shutdown benches print VOUT at the edge at
+       every corner.
+   * - R30
+     - low
+     - EN low for 50 us at 20 mA, then high, at fast_hot. The output has fallen to about 0.5 V,
+       the input pair conducts at once, and the limit is armed only once ib_lim is up: the
+       supply current peaked at 222 mA for about 0.4 us, where the inrush row covered only
+       the cold start.
+     - The wake bench adds that restart, its largest 1 us mean falls under the inrush row, and
+       the first microsecond is recorded as a peak and a width above 100 mA, as for the short.
+     - wake bench, row wake_inrush at every corner and both ESR values.
