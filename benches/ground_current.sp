@@ -29,6 +29,8 @@ dc vset 20m 0 -0.1m
 * supply current less what the load takes
 let load = v(set)*min(1, max(v(vout), 0)/0.5)
 let ground_ua = (-i(vdd) - load)*1e6
+let load_ma = v(set)*1e3
+wrdata ground.dat load_ma ground_ua
 let last = length(ground_ua) - 1
 let ground_0ma_ua = ground_ua[$&last]
 echo "ground_0ma_ua = $&ground_0ma_ua"

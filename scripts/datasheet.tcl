@@ -7,7 +7,7 @@ namespace eval datasheet {
     variable config signoff/legwake.toml
     variable corners {typical slow_cold fast_hot}
     variable benches {idle shutdown line_step stress ea_block bias_block pg_block budget
-        load_step_trace short_trace}
+        load_step_trace short_trace ground_current}
     variable samples 30
     variable limit_mv 36.0
 }

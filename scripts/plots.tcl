@@ -179,4 +179,18 @@ set key center
 plot [join $outputs {, }]
 unset multiplot"
 
+# ground current over load at the three corners
+set lines {}
+foreach corner {typical slow_cold fast_hot} {
+    set data [file join [trace_folder ground_current $corner] ground.dat]
+    lappend lines "'$data' using 2:4 with lines title '$corner'"
+}
+gnuplot "[style]
+set output '$out/ground_current.png'
+set key top left
+set xlabel 'load (mA)'
+set ylabel 'ground current (uA)'
+set title 'Supply current less load current'
+plot [join $lines {, }]"
+
 puts "plots: [lsort [glob $out/*.png]]"
