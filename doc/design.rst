@@ -33,10 +33,11 @@ Blocks
        vref_ss held at SENSE in shutdown
      - 12 uA
    * - legwake_buffer
-     - PMOS follower (body on source) with a 30 uA PMOS source; the current limit: sense diode,
-       copy, comparison node cmp with 0.5 pF and a 250 kohm zero, NMOS clamp onto ea_out, and
-       a 60 uA gate boost while the limit acts
-     - 36 uA (follower, and the copy of ib_lim), plus the sense copy
+     - PMOS follower (body on source) whose PMOS source gives 5 uA plus 2.5 times the sense
+       current, up to a ceiling near its 20 mA share; the current limit: sense diode, copies,
+       comparison node cmp with 1.35 pF and a 22 kohm zero, NMOS clamp onto ea_out, and a
+       diode that charges cmp faster above 1.5 times the limit
+     - 5 uA follower and the copies of ib_lim at no load, about 30 uA in the follower at 20 mA
    * - legwake_switch
      - Level shifter from VDDL to VDD: an NMOS pull-down on EN against a 200 um long PMOS load
        gated by VDDL, a keeper on in shutdown only, a weak pull-down on EN, a 24 fF capacitor
@@ -52,9 +53,8 @@ Blocks
        hysteresis, and vref_ss against the rising tap), a NOR and an output inverter on VDDL
      - about 2.5 uA
 
-The quiescent current at typical is 73.5 uA (idle bench), against 60.9 uA in release 0.1. The
-difference, about 12 uA, is ib_lim with its amplifier, the buffer's copy of it, and the start-up
-pull-up.
+The quiescent current at typical is 48.1 uA (idle bench), against 73.5 uA in release 0.3, because
+the follower now takes its 30 uA only at full load (see "Load-adaptive follower").
 
 Pass device
 -----------
@@ -99,18 +99,55 @@ Current limit
 The sense finger carries 1/2000 of the pass current into the diode MSD in legwake_buffer. MSC
 copies a sixth of it, and MSP and MSQ mirror that onto cmp, where MLS sinks twice ib_lim
 (5.8 uA). While the pass current is below 2000 x 6 x 5.8 uA, about 70 mA, cmp sits at ground
-and the limit draws only the sense current. Above it the excess charges the 0.5 pF on cmp
-through 250 kohm, and the NMOS follower MCL lifts ea_out, so the follower raises the gate until
+and the limit draws only the sense current. Above it the excess charges the 1.35 pF on cmp
+through 22 kohm, and the NMOS follower MCL lifts ea_out, so the follower raises the gate until
 the pass current is back at the limit. MCL draws its current from MLQ, a copy of ib_lim, so the
-limit can act only once ib_lim is up. While cmp is above a threshold, MB4 adds 60 uA to lift the
-9 pF gate faster. Note that MGI turns this boost on at about 85% of the limit, a little before
-the clamp trips.
+limit can act only once ib_lim is up. That keeps a restart with the output still charged and
+20 mA of load from being held back by a limit that is still starting.
+
+The only path from cmp to the gate runs through cmp's capacitor, MCL, ea_out and the follower.
+Release 0.3 also had a 60 uA gate boost switched by cmp, and because its switch was half on
+whenever cmp sat mid-range, it formed a second, fast path around cmp's capacitor. With VOUT held
+between 1.1 and 1.17 V at slow_cold, where the amplifier is near balance, that path carried the
+loop and the limit rang near 15 MHz. The boost is gone. The adaptive follower carries about
+25 uA at the limit, which lifts the 9 pF gate about as fast as the boost did.
+
+Without the boost, the limit needs to act early at a cold start. A second copy of the sense
+current (MSR, two thirds of it) works against twelve times ib_lim (MLR) on the node fast, and
+the diode MDR lets it charge cmp directly once the pass current passes 1.5 times the limit. At
+every steady limiting point that copy is below its threshold and MDR is off, so it adds no
+small-signal path, and it can't settle at its own threshold because the main path alone already
+holds the current at the limit.
 
 In a short or a cold start the main loop is saturated and the limit is a loop of its own:
 gate, sense finger, cmp and clamp. ea_out is low-impedance while MCL conducts, so cmp is the
-dominant pole and the gate (9 pF against the follower) the next one. The zero of the 250 kohm
-keeps the loop gain above it near 2, below the gate pole. The limit_loop bench breaks the loop
-at isense with a Tian probe.
+dominant pole and the gate (9 pF against the follower, about 5 MHz) the next one. The zero of
+the 22 kohm keeps the loop's gain near its crossing low, and the loop crosses near 1.5 MHz, a
+third of the gate pole. The limit_loop bench breaks the loop at isense with a Tian probe, with
+VOUT shorted and held at 0.6, 1.1, 1.15 and 1.18 V on the 1 uF through 10 kH. With VOUT at
+1.18 V at typical and slow_cold the limit is idle, the loop gain stays below 0 dB (peaks of -17
+and -14.5 dB), and the bench prints 180 degrees with no_crossing = 1. The overload bench clamps
+VOUT through 0.05 ohm at 1.10, 1.15 and 1.18 V, steps a resistive load through the limit from
+60 ohm to 0.1 ohm and back, and shorts the output from 20 mA. It prints the supply current's
+peak-to-peak in the last 10 us of each level, which stays far below the 1 mA of the row
+overload_ripple when neither loop rings.
+
+Load-adaptive follower
+----------------------
+
+The follower needs its 30 uA only at full load, where the pass gate swings fastest and the
+ea_out and gate section must keep its damping. Its PMOS source is therefore two parts. MB1 gives
+5 uA from ib_buf, which keeps the section damped at no load. MSA copies half the sense current,
+and MAP and MAQ mirror it five times into the gate node, so the follower gets 2.5 times
+I_pass/2000, about 25 uA at 20 mA. MAC, eight units of the ib_lim mirror (about 24 uA), sits in
+series with MAQ's source and caps that share near its 20 mA value. Without the cap the drive
+bench, which raises the load past 20 mA until VOUT falls 1%, would find the follower's VGS and
+with it the floor raised by the larger current.
+
+The follower's current makes a local loop through the sense finger, the mirror, the follower's
+VGS, the gate and the pass device. Its gain is gm_pass k/(2000 gm_f), about 0.4 by hand. A Tian
+probe at isense in regulation at slow_cold (schematic, a run of our own) put its peak at about
+-12 dB at 1, 20 and 40 mA, so it can't oscillate.
 
 .. list-table:: The limit over the corners (sign-off run; short and limit_loop benches)
    :header-rows: 1
@@ -451,26 +488,46 @@ The flow bench runs the stock OpenROAD flow on the platform ihp-sg13g2 with the 
 bounded to 10 ns to their first flip-flop, which is also the worst setup slack, and rst_n is
 timed as an output of the chip's reset synchronizer.
 
-The system bench runs the whole regulator with the synthesised sequencer at transistor level,
-from the kit's stdcell netlist on VDDL, with the clock, reset and request through 1 kohm. It
-costs about 6 s of CPU for each us of simulated time at typical and fast_hot and 14 s at
-slow_cold, where it runs only with Newton's voltage tolerance at 10 uV in place of 1 uV, a
-setting found by trial whose cause is not known (see the design failures). So it covers
-power-up, reset, request, wake, a load step and the release at every corner, and the sequence
-bench covers the enable pulses, the restart with the output charged and the loss of VDDL with EN
-from the bench.
+Co-simulation
+-------------
+
+The system bench runs the whole regulator at transistor level with the sequencer's synthesised
+gate-level netlist on the kit's Verilog cell models in Icarus, through ngspice's d_cosim.
+``make logic`` compiles the Yosys netlist with the kit's sg13g2_udp.v and a copy of
+sg13g2_stdcell.v without its specify blocks into ``build/logic/legwake_seq.vvp``, under a small
+shell (benches/logic/legwake_seq_cosim.sv) that carries a timescale, because a module without
+one never acts under d_cosim. The shell also holds each input at its last level while its bridge
+reports an unknown level, since a clock edge through an unknown level would upset the kit's
+flip-flop models.
+
+clk, rst_n, req and PG enter through one adc bridge at 30% and 70% of VDDL, and en, ready and
+fault leave through one dac bridge at the VDDL level. en then drives EN through the kit's
+sg13g2_buf_1 at transistor level on VDDL, with 50 fF of wire, so EN keeps a real edge and drive.
+The clock, reset and request come from VDDL-level sources through 1 kohm with 1 ns edges. The
+event-driven sequencer keeps its state when VDDL goes, where the chip's would lose it, so the
+bench's reset follows VDDL, as the chip's power-on reset would, and the sequencer is in reset
+whenever VDDL is below the bridge's low threshold.
+
+The sequence takes 440 us: the supply ramp with the sequencer in reset, the request, the wake at
+1 mA, the 1 to 20 mA step, a 3 us request dip at 20 mA (en low for its 16 cycles, then a restart
+from the output that is left), the load back to 1 mA, VDDL lost for 10 us, and the release. Its
+40 checks each count as failed until their own vector says they passed, so a broken run can't
+print 0. Among them, PG never stays high longer than its own delay while SENSE is below 1.02 V,
+EN stays low for 16 cycles after VDDL returns, and no restart takes the output down by more than
+the specification's 100 mV of undershoot. The sequence bench keeps the 1 us and 5 us EN-low
+pulses from the bench, which the sequencer never makes.
+
+A corner takes 2 to 3 minutes on one core, against 20 to 50 minutes with the sequencer's 1,100
+PSP devices, which also stopped on a too-small time step at fast_hot. That run stays as ``make
+system-transistors`` outside CI (see the design failures).
 
 Known limits of this release
 ----------------------------
 
-At slow_cold the current limit is unstable where it hands back to the main loop: with VOUT held
-between about 1.1 and 1.17 V by an overload (a load near 20 ohm), the limit oscillates near
-15 MHz (row limit_handover, pending; see the design failures). The system bench with the
-sequencer at transistor level stops on a too-small time step at fast_hot, at a clock edge inside
-the kit's stdcell netlist, so the row function has no value there (pending; see the design
-failures). The quiescent current (73.5 uA)
-misses the 50 uA stretch row. Some benches find their operating
-point only through ngspice's transient fallback (see the design failures); at slow_cold the wake
-bench starts with VOUT at 56 mV instead of 0 V. Several devices see more than the
-3.3 V rating of HV gates at the 3.6 V rail (see the datasheet). The pass device and the
-power-good comparator are not drawn, and the routes between cells are estimates.
+The first microsecond after a short, a cold start or a restart is not held by the limit, because
+the follower pulls the gate down faster than the limit can lift ea_out. The supply current
+peaks at up to 366 mA for about 0.2 us (short at ff, -40 C, 3.6 V), and the benches record that
+peak and its width; the rows hold the current 10 us into a short and the largest 1 us mean.
+Several devices see more than the 3.3 V rating of HV gates at the 3.6 V rail (see the
+datasheet). The pass device and the power-good comparator are not drawn, and the routes between
+cells are estimates.

@@ -185,10 +185,8 @@ the enable latch settled through an undefined state, and VOUT began at 77 mV ins
 typical (wake bench, sign-off run of 2026-12-25). Node sets on the latch (shift at VDD, run at 0
 V, en_hv_b at VDD, en_hv at 0 V) start it in shutdown, and the operating point converges again
 at typical and fast_hot. The rows moved by less than 0.1%. At slow_cold the wake bench still
-needs ngspice's transient fallback, and VOUT starts at 56 mV there (CI run of 2026-12-25); node
-sets on the gate, ea_out, the bias and vref_ss as well did not change that. The short bench at
-ff, -40 C and the load_step, idle and pg_block benches also take the fallback, which signoff
-notes; their figures are read well after the start, in regulation.
+needed ngspice's transient fallback, and VOUT started at 56 mV there (CI run of 2026-12-25). The
+cause is in "Operating point without a DC path in shutdown" below.
 
 Time step too small at the reference pin
 ----------------------------------------
@@ -233,18 +231,12 @@ on every node ran to the end, but it changed the circuit and the regulator did n
 
 The stop needs the stdcells: the sequence bench, whose regulator is the same, with a 1 MHz
 source of the same 1 ns edges on a node of its own, ran its 1.3 ms at every corner with steps of
-up to 20 ns and 0.3 us. The cause inside the stdcell netlist is not found. The system bench keeps
-the 20 ns steps and sets the voltage tolerance to 10 uV, under which its slow_cold deck runs; its
-checks read millivolts. In the CI run of 2026-12-25 at 14:28 UTC it then ran at typical and
-slow_cold with 0 failed checks and stopped at fast_hot at 79.5 us (with trapezoidal integration
-at 75.5 us, and at typical at 96 us, runs of our own). The row function stays on the pending
-list with these attempts.
-
-The 95 cells are 1,100 PSP devices, and the run costs about 6 s of CPU for each us of simulated
-time at typical and fast_hot and about 14 s at slow_cold, against 0.02 s without the sequencer.
-The sequence that runs with the logic is therefore power-up, reset, request, wake, load step and
-release (205 us). The enable pulses, the restart with the output charged and the loss of VDDL
-run in the sequence bench, with EN from the bench at the VDDL level.
+up to 20 ns and 0.3 us. The cause inside the stdcell netlist is not found. The 95 cells are 1,100
+PSP devices, and the run costs about 6 s of CPU for each us of simulated time at typical and
+fast_hot and about 14 s at slow_cold. The system bench therefore runs the sequencer's gate-level
+netlist in Icarus beside the transistors (see "Co-simulation" in the design notes), and the
+transistor-level deck is kept as ``make system-transistors``, outside CI. It gave 0 failed checks
+at typical in 14.6 minutes (a run of 2026-12-25); slow_cold and fast_hot were not run again.
 
 A broken run of the system bench counted no failed check
 --------------------------------------------------------
@@ -266,4 +258,105 @@ load at slow_cold (VOUT near 1.13 V with the limit acting) keeps the supply curr
 between 51 and 66 mA (runs of 2026-12-25, extracted core). Near 1.15 V the amplifier is close to
 balance, cmp sits at 0.85 V, and the gate boost (MGI, MGL, MB3, MB4) is half on, so its fast path
 to the gate carries the loop. The attempts are recorded in the pending list under
-limit_handover; none closed it in this release.
+limit_handover; none closed it in release 0.3.
+
+The boost is now gone. The limit reaches the gate only through cmp, the clamp MCL, ea_out and
+the follower, and the follower's adaptive share carries about 25 uA at the limit. The hand-over
+now has 101 to 102 degrees at slow_cold (limit_loop bench, VOUT held at 1.1 and 1.15 V, extracted
+core, signoff sim runs of 2026-12-25), and the overload bench's ripple is 0.03 mA there.
+
+Limit margin read at the wrong crossing
+---------------------------------------
+
+The limit_loop bench held VOUT through 1 H. With the 1 uF that resonates near 160 Hz and put a
+notch into the loop gain, and the margin measure, which took the first fall through 0 dB, read
+119 degrees at 55 Hz while the real crossing near 11 MHz went unread (a schematic run of our own,
+slow_cold, VOUT held at 1.15 V, with the gate boost still in). The hold is now 10 kH, which
+resonates at 1.6 Hz below the sweep, and the margin is taken at the poorest fall through 0 dB.
+Where the loop gain never reaches 0 dB (the limit idle with VOUT held at 1.18 V at typical and
+slow_cold) the bench prints 180 degrees and no_crossing = 1 with the peak gain.
+
+A slower limit raised the wake inrush
+-------------------------------------
+
+To cross at a third of the gate pole without the boost, cmp's capacitor grew from 0.5 pF to
+1.35 pF with a 22 kohm zero. The limit then acted later at a cold start, and the largest 1 us
+mean of the supply current rose from 86 to 106 mA at fast_hot (wake bench, schematic, a signoff
+sim run of our own). A second copy of the sense current (MSR) now charges cmp through the diode
+MDR, but only above 1.5 times the limit, so it is off at every steady limiting point and brought
+the cold start back to 93.9 mA.
+
+Overload window caught a settling tail
+--------------------------------------
+
+The overload bench first held each resistive step for 40 us. At fast_hot the 17 ohm step was
+still handing back from the limit to regulation in its last 10 us and read 0.71 mA peak to peak,
+a monotonic settling and not a ringing. The steps are now 60 us long, and the figure is 0.011 mA.
+
+Limit loop bench started from a false state
+-------------------------------------------
+
+With VOUT held at 1.1 V at slow_cold on the extracted core, Newton found no operating point, and
+the transient fallback settled with the pass device off (0.03 mA), which the 10 kH hold can't
+correct. Node sets of the limiting state alone did not help at every hold level. The bench now
+sweeps the hold source from the short up to the held level in a dc sweep and starts the operating
+point from the sweep's last values. The sweep stops at 1.09 V, because a dc sweep can't pass
+power-good's trip at 1.104 V.
+
+Operating point without a DC path in shutdown
+---------------------------------------------
+
+Three nodes of legwake_pg had no DC path in shutdown, where every device around them is off:
+the NOR's stack node n2 and the two comparator tails. ngspice could not place them at slow_cold,
+nine benches fell back to a transient operating point, and that fallback left the wake bench's
+1 uF at 56 mV. Each cell was solved alone in shutdown, and only PG failed. MLN now holds n2 at
+VSS in shutdown, and MAT and MBT hold the tails there. PMOS switches that held the comparators'
+load diodes at VDD were tried as well and taken out, because at the enable edge they put 98.5 mV
+over VDD across MB1.
+
+With the new limit in legwake_buffer, the shutdown state at slow_cold and five of 30 mismatch
+samples of the short bench at ff, -40 C fell back again (sign-off run of 2026-12-25). At -40 C
+the leakage of an off device is far below 1 fA, and in shutdown dozens of nodes sit between
+devices that are all off: the limit's mirrors, the amplifier's diode and tail, the ib_lim
+amplifier. A search over 1 Tohm shunts on subsets of nodes needed 39 of them in the hardest
+sample, so no single node is the cause. The regulator's benches now run with ngspice's rshunt
+at 1 Tohm from every node to ground, the same conductance that gmin puts across every junction.
+It adds 2 nA to the shutdown current at fast_hot, and every operating point at the three corners
+and in the mismatch samples converges without the fallback.
+
+Benches forced VOUT to 0 V
+--------------------------
+
+The benches that start in shutdown held VOUT at 0 V with ``.ic`` for their operating point. That
+is not the shutdown state: at no load the pass device's leakage into the bleed sets about 57 mV
+at fast_hot. The ``.ic`` lines are gone, and each bench prints VOUT at the enable edge. The
+comment on the level shifter's node sets was wrong too. Its latch has one state with EN low,
+because MP1 always pulls the shift node up, but Newton's first guess of 0 V reads the shifter as
+enabled, so the node sets stay.
+
+A clock through an unknown level upset the flip-flops
+-----------------------------------------------------
+
+The adc bridge reports an unknown level while its input is between its thresholds. A clock that
+goes from 0 through unknown to 1 sets the kit's flip-flop models to unknown wherever D differs
+from Q, and the next stage then samples it. In an Icarus run of our own, 40 cycles with 1 ns of
+unknown on each clock edge left en and fault unknown. This was found by reading the kit's
+flip-flop model before the first co-simulation. The co-simulation wrapper holds each input at its
+last level while the bridge reports an unknown.
+
+EN read high while VDDL was lost
+--------------------------------
+
+The first co-simulated run counted one failed check at typical: EN read 0.205 V while VDDL was
+gone, against a 0.1 V bound. The buffer cell had lost its supply, so EN floated on its wire and
+the level shifter's gate, while the regulator itself shut down (en_hv at 0 V, the gate at VDD).
+The check now reads the sequencer's en at its bridge, which the reset holds low, and the shutdown
+is checked on en_hv and the gate.
+
+A missing Icarus image is no error in ngspice
+---------------------------------------------
+
+When d_cosim can't open its image, Icarus prints "Unable to open input file" and ngspice only
+warns of mismatched port counts, then runs on with the sequencer's outputs at 0. The row can't
+pass that way, because en never rises, but ``.ci/run`` now fails at once when ngspice's ivlng
+library is missing, and the image is built by ``make logic``.

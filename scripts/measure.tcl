@@ -238,25 +238,35 @@ proc measure::margin {frequencies gains} {
     }
 
     set phases [phases $gains]
+    set dbs [gains_db $gains]
 
     set count [llength $frequencies]
     for {set index 1} {$index < $count} {incr index} {
-        set db [expr {20.0 * log10(max([cabs [lindex $gains $index]], 1e-300))}]
-        if {$db <= 0.0} {
-            set before [expr {$index - 1}]
-            set db_before [expr {20.0 * log10([cabs [lindex $gains $before]])}]
-            set fraction [expr {$db_before / ($db_before - $db)}]
-            set log_low [expr {log10([lindex $frequencies $before])}]
-            set log_high [expr {log10([lindex $frequencies $index])}]
-            set ugf [expr {10.0 ** ($log_low + $fraction * ($log_high - $log_low))}]
-            set phase_low [lindex $phases $before]
-            set phase [expr {$phase_low + $fraction * ([lindex $phases $index] - $phase_low)}]
-            return [dict create pm_deg [expr {180.0 + $phase}] ugf_hz $ugf gain_db $gain_db]
+        if {[lindex $dbs $index] <= 0.0} {
+            return [dict merge [fall $frequencies $phases $dbs $index] [dict create gain_db $gain_db]]
         }
     }
     set high [lindex $frequencies end]
     set db [expr {20.0 * log10(max([cabs [lindex $gains end]], 1e-300))}]
     error "loop gain never falls through 0 dB up to $high Hz ([format %.2f $db] dB there)"
+}
+
+proc measure::gains_db {gains} {
+    lmap gain $gains {expr {20.0 * log10(max([cabs $gain], 1e-300))}}
+}
+
+# Crossing and phase margin where |T| falls through 0 dB between points INDEX - 1 and INDEX,
+# interpolated on a log frequency axis
+proc measure::fall {frequencies phases dbs index} {
+    set before [expr {$index - 1}]
+    set db_before [lindex $dbs $before]
+    set fraction [expr {$db_before / ($db_before - [lindex $dbs $index])}]
+    set log_low [expr {log10([lindex $frequencies $before])}]
+    set log_high [expr {log10([lindex $frequencies $index])}]
+    set ugf [expr {10.0 ** ($log_low + $fraction * ($log_high - $log_low))}]
+    set phase_low [lindex $phases $before]
+    set phase [expr {$phase_low + $fraction * ([lindex $phases $index] - $phase_low)}]
+    dict create pm_deg [expr {180.0 + $phase}] ugf_hz $ugf
 }
 
 # Smallest phase margin over every fall of |T| through 0 dB, for a loop whose gain dips and
@@ -273,25 +283,16 @@ proc measure::worst_margin {frequencies gains} {
             [format %.1f [cphase $first]] deg); check the probe orientation, or start the sweep lower"
     }
     set phases [phases $gains]
-    set dbs [lmap gain $gains {expr {20.0 * log10(max([cabs $gain], 1e-300))}}]
+    set dbs [gains_db $gains]
     set peak [tcl::mathfunc::max {*}$dbs]
 
     set worst {}
     set count [llength $frequencies]
     for {set index 1} {$index < $count} {incr index} {
-        set before [expr {$index - 1}]
-        set db [lindex $dbs $index]
-        set db_before [lindex $dbs $before]
-        if {$db_before > 0.0 && $db <= 0.0} {
-            set fraction [expr {$db_before / ($db_before - $db)}]
-            set log_low [expr {log10([lindex $frequencies $before])}]
-            set log_high [expr {log10([lindex $frequencies $index])}]
-            set ugf [expr {10.0 ** ($log_low + $fraction * ($log_high - $log_low))}]
-            set phase_low [lindex $phases $before]
-            set phase [expr {$phase_low + $fraction * ([lindex $phases $index] - $phase_low)}]
-            set pm [expr {180.0 + $phase}]
-            if {$worst eq "" || $pm < [dict get $worst pm_deg]} {
-                set worst [dict create pm_deg $pm ugf_hz $ugf]
+        if {[lindex $dbs [expr {$index - 1}]] > 0.0 && [lindex $dbs $index] <= 0.0} {
+            set crossing [fall $frequencies $phases $dbs $index]
+            if {$worst eq "" || [dict get $crossing pm_deg] < [dict get $worst pm_deg]} {
+                set worst $crossing
             }
         }
     }
