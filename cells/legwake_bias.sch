@@ -202,15 +202,15 @@ C {devices/lab_wire.sym} 2880 -60 0 0 {name=l14 sig_type=std_logic lab=rlim}
 T {resistor top on the
 output side, so the
 loop is negative} 2480 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 60 0 0 {name=MLT w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 60 0 0 {name=MLT w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2150 -380 2150 60 {}
 N 2150 60 2340 60 {}
 N 2380 90 2380 400 {}
 N 2380 60 2400 60 {}
 N 2400 60 2400 120 {}
 N 2400 120 2380 120 {}
-T {tail, 0.75 uA,
-a quarter of MN1} 2440 70 0 0 0.2 0.2 {}
+T {tail, 1.5 uA,
+half of MN1} 2440 70 0 0 0.2 0.2 {}
 N 2680 -450 3060 -450 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -330 0 0 {name=MLS w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 -330 0 0 {name=l15 sig_type=std_logic lab=en_hv_b}
@@ -221,12 +221,12 @@ N 2840 -330 2840 -270 {}
 N 2840 -270 2820 -270 {}
 T {holds the follower
 off in shutdown} 2720 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2920 -330 0 0 {name=CL model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2920 -330 0 0 {name=CL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 2920 -360 2920 -450 {}
 N 2920 -300 2920 400 {}
-T {0.6 pF dominant pole. It also
-keeps the slow supply ramp
-from stopping ngspice} 2880 -560 0 0 0.2 0.2 {}
+T {0.15 pF dominant pole, small
+so that ib_lim is up with ib_ea
+at a restart} 2880 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3080 -150 0 0 {name=MLF w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3060 -450 3060 -150 {}
 N 3100 -670 3100 -180 {}

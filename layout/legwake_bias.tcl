@@ -249,7 +249,7 @@ vwire metal2 $x $r1_y $degen_y 0.2
 via via2 $x $degen_y
 
 # ib_lim NMOS: tail, pair between dummies, shutdown clamp, follower
-transistor MLT nmos 65.0 $nrow 2 4 top
+transistor MLT nmos 65.0 $nrow 4 4 top
 transistor DL1 nmos 70.6 $nrow 2 1 bottom
 transistor MLA nmos 73.2 $nrow 2 1 top
 transistor MLB nmos 75.8 $nrow 2 1 top
@@ -412,15 +412,15 @@ foreach {x low high} [list 13.0 $pbias_y $pbias_top 13.7 $nbias_y $nbias_top \
     via via3 $x $high
 }
 
-# CL: 20 um square cmim over the empty right part, bottom plate to ground, top plate through
+# CL: 10 um square cmim over the empty right part, bottom plate to ground, top plate through
 # a TopMetal1 tab and a metal5 island down to lo
 set cap_x 104.4
 set cap_y 3.0
-place CL cap_cmim $cap_x $cap_y w 20 l 20 m 1
-set centre_y [expr {$cap_y + 10.6}]
+place CL cap_cmim $cap_x $cap_y w 10 l 10 m 1
+set centre_y [expr {$cap_y + 5.6}]
 stack 110.0 $vss_bottom {via1 via2 via3 via4} 0.4
 rect metal6 101.2 [expr {$centre_y - 0.82}] [expr {$cap_x + 1.0}] [expr {$centre_y + 0.82}]
-rect metal5 101.4 [expr {$lo_y - 0.2}] 103.8 [expr {$centre_y + 0.5}]
+rect metal5 101.4 [expr {$centre_y - 0.5}] 103.8 [expr {$lo_y + 0.2}]
 rect via5 102.7 [expr {$centre_y - 0.31}] 103.32 [expr {$centre_y + 0.31}]
 stack 101.9 $lo_y {via3 via4} 0.4
 
