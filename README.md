@@ -76,7 +76,7 @@ The project's own rows, from the design review:
 |---|---|---|---|---|
 | short_current (10 us into a 0.1 ohm short) | at most 100 mA | 74.2 mA | fast_hot | extracted core |
 | short_recovery (overshoot after the short) | at most 5 % | 0.03 % | slow_cold | extracted core |
-| wake_inrush (largest 1 us mean) | at most 100 mA | 84.3 mA | fast_hot | extracted core |
+| wake_inrush (largest 1 us mean, cold start and restart) | at most 100 mA | 93.8 mA, the cold start | fast_hot, 10 mohm | extracted core |
 | limit_margin (VOUT shorted, held at 0.6 V) | at least 45 deg | 61.1 deg | slow_cold | extracted core |
 | limit_low (30 samples, mean less 3 sigma) | at least 30 mA | 50.7 mA | slow, 125 C, 2.7 V | extracted core |
 | limit_high (30 samples, mean plus 3 sigma) | at most 100 mA | 88.6 mA | fast, -40 C, 3.6 V | extracted core |
