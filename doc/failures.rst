@@ -109,6 +109,9 @@ at 267 us of its 1 ms supply ramp (VDD near 0.88 V, below VREF), where the ampli
 tail nodes collapse together. A 0.6 pF compensation capacitor on the amplifier's output in place
 of 0.3 pF slows that collapse, and the bench runs at every corner. The amplifier's loop has more
 margin with it.
+Release 0.4 took that capacitor down to 0.15 pF with twice the tail current, so that ib_lim is
+up at a restart (below). The bias_start and bias_block benches run their slow ramp at the three
+corners with it (signoff sim runs of 2026-12-25).
 
 Nodes pushed below ground at the enable and shutdown edges
 ----------------------------------------------------------
@@ -360,3 +363,19 @@ When d_cosim can't open its image, Icarus prints "Unable to open input file" and
 warns of mismatched port counts, then runs on with the sequencer's outputs at 0. The row can't
 pass that way, because en never rises, but ``.ci/run`` now fails at once when ngspice's ivlng
 library is missing, and the image is built by ``make logic``.
+
+Restart inrush with the limit still unarmed
+-------------------------------------------
+
+The wake bench's restart after 50 us of EN low at 20 mA finds VOUT near 0.53 V, and the input
+pair conducts at once. With the new limit in the buffer, the supply current at fast_hot and
+10 mohm peaked at 239 mA, stayed above 100 mA for 0.64 us, and its largest 1 us mean was 134 mA
+against the 100 mA row (sign-off run of 2026-12-25, extracted core). The limit's clamp takes its
+current from a copy of ib_lim, and ib_lim came about 0.6 us after the amplifier's tail, because
+the ib_lim amplifier's output node starts at VSS in shutdown and slewed onto its 0.6 pF from a
+0.75 uA tail. Its capacitor is now 0.15 pF and its tail 1.5 uA, so ib_lim is up 0.75 us after
+EN, when the gate starts to fall. The restart's 1 us mean fell to 80.7 mA and its peak to 185 mA
+for 0.2 us (signoff sim runs of 2026-12-25). At typical the restart's peak rose from 83 to
+155 mA, because the half-risen ib_lim had limited lower for a moment. The amplifier's loop keeps
+79 to 81 degrees (an AC run of our own breaking it at MLB's gate on the extracted cell).
+
