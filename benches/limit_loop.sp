@@ -48,9 +48,11 @@ lhold hold_l hold {vhold > 0 ? 10k : 1n}
 vhold hold 0 {vhold}
 
 * Newton can't find the operating point with VOUT held near its level from scratch, and the
-* transient fallback settles with the pass device off. So a dc sweep from the short comes close,
-* and the nodesets of the operating point are its last values. The sweep stops at 1.09 V because
-* it can't pass power-good's latch turning over at 1.104 V.
+* transient fallback settles with the pass device off. So a dc sweep reaches the hold level, and
+* the nodesets of the operating point are its last values. Levels near regulation are reached
+* from above (1.25 V, the pass device nearly off), so that the sweep never crosses power-good's
+* rising trip at 1.104 V, where its latch turns over and the sweep stops; lower levels from the
+* short.
 .param start_gate={vdd-1.35} start_ea={vdd-2.15} start_cmp={vdd-1.0} start_cz={vdd-1.0} start_cd={vdd-0.3}
 + start_sp={vdd-0.9} start_lsp={vdd-0.9} start_copy={vdd-0.9} start_ceiling={vdd-0.2} start_fast=0.1 start_isense=0.7
 + start_ss=1.2
@@ -66,10 +68,13 @@ save v(isense_in) v(isense_out) i(vprobe) v(gate) v(ea_out) v(xbuffer.cmp) i(vdd
 save v(xbuffer.cz) v(xbuffer.cd) v(xbuffer.sp) v(xbuffer.lsp) v(xbuffer.copy) v(xbuffer.ceiling)
 save v(xbuffer.fast) v(vref_ss)
 
-* hold reached from the short
+* hold reached from above or from the short
 if hold_level > 0
-  let sweep_end = min(hold_level, 1.09)
-  dc vhold 0 $&sweep_end 0.01
+  if hold_level > 1.05
+    dc vhold 1.25 $&hold_level -0.005
+  else
+    dc vhold 0 $&hold_level 0.01
+  end
   let last = length(v(gate)) - 1
   let swept = v(gate)
   let value = swept[last]
