@@ -55,18 +55,18 @@ vhold hold 0 {vhold}
 * short.
 .param start_gate={vdd-1.35} start_ea={vdd-2.15} start_cmp={vdd-1.0} start_cz={vdd-1.0} start_cd={vdd-0.3}
 + start_sp={vdd-0.9} start_lsp={vdd-0.9} start_copy={vdd-0.9} start_ceiling={vdd-0.2} start_fast=0.1 start_isense=0.7
-+ start_ss=1.2
++ start_ss=1.2 start_diode=1 start_tail=0.3
 .csparam hold_level={vhold}
 .nodeset v(xbias.nbias)=0.8 v(gate)={start_gate} v(ea_out)={start_ea} v(xbuffer.cmp)={start_cmp}
 + v(xbuffer.cz)={start_cz} v(xbuffer.cd)={start_cd} v(xbuffer.sp)={start_sp} v(xbuffer.lsp)={start_lsp}
 + v(xbuffer.copy)={start_copy} v(xbuffer.ceiling)={start_ceiling} v(xbuffer.fast)={start_fast}
-+ v(isense_in)={start_isense} v(vref_ss)={start_ss}
++ v(isense_in)={start_isense} v(vref_ss)={start_ss} v(xea.diode)={start_diode} v(xea.tail)={start_tail}
 
 .control
 set num_threads=1
 save v(isense_in) v(isense_out) i(vprobe) v(gate) v(ea_out) v(xbuffer.cmp) i(vdd)
 save v(xbuffer.cz) v(xbuffer.cd) v(xbuffer.sp) v(xbuffer.lsp) v(xbuffer.copy) v(xbuffer.ceiling)
-save v(xbuffer.fast) v(vref_ss)
+save v(xbuffer.fast) v(vref_ss) v(xea.diode) v(xea.tail)
 
 * hold reached from above or from the short
 if hold_level > 0
@@ -112,6 +112,12 @@ if hold_level > 0
   let swept = v(vref_ss)
   let value = swept[last]
   alterparam start_ss = $&value
+  let swept = v(xea.diode)
+  let value = swept[last]
+  alterparam start_diode = $&value
+  let swept = v(xea.tail)
+  let value = swept[last]
+  alterparam start_tail = $&value
   reset
 end
 

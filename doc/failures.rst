@@ -301,10 +301,14 @@ Limit loop bench started from a false state
 
 With VOUT held at 1.1 V at slow_cold on the extracted core, Newton found no operating point, and
 the transient fallback settled with the pass device off (0.03 mA), which the 10 kH hold can't
-correct. Node sets of the limiting state alone did not help at every hold level. The bench now
-sweeps the hold source from the short up to the held level in a dc sweep and starts the operating
-point from the sweep's last values. The sweep stops at 1.09 V, because a dc sweep can't pass
-power-good's trip at 1.104 V.
+correct. Node sets of the limiting state alone did not help at every hold level. The bench then
+swept the hold source from the short up to the held level in a dc sweep and started the operating
+point from the sweep's last values. That sweep stopped at 1.09 V, because a dc sweep can't pass
+power-good's rising trip at 1.104 V, and the step from there to 1.15 V fell back again at
+slow_cold once the ib_lim amplifier had changed (CI run of 2026-12-25 at 22:31 UTC, the limit
+idle at 0.03 mA). Levels near regulation are now reached from above, from 1.25 V down to the hold
+level, which never crosses that trip, and every hold level converges at the three corners and
+the six crossings.
 
 Operating point without a DC path in shutdown
 ---------------------------------------------
