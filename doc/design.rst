@@ -7,8 +7,9 @@ above the loop's crossing. A PMOS source follower drives the 4000 um pass gate, 
 amplifier's output sees only the follower's gate. A narrow finger of the pass device senses its
 current, and the buffer turns the excess over about 70 mA into a lift of the amplifier's output.
 
-The figures below come from the sign-off run of 2026-12-25 (``make signoff``, the run behind the
-README's table) unless a paragraph names another run. In that run the four drawn cells are
+The figures below come from the sign-off inside the CI run of 2026-12-25 from 22:58 UTC (``make
+signoff`` on a clean clone of commit 2659eb2, the run behind the README's table) unless a
+paragraph names another run. In that run the four drawn cells are
 simulated from their extracted layouts and the pass device and power-good comparator from their
 schematics.
 
@@ -149,7 +150,7 @@ VGS, the gate and the pass device. Its gain is gm_pass k/(2000 gm_f), about 0.4 
 probe at isense in regulation at slow_cold (schematic, a run of our own) put its peak at about
 -12 dB at 1, 20 and 40 mA, so it can't oscillate.
 
-.. list-table:: The limit over the corners (sign-off run; short and limit_loop benches)
+.. list-table:: The limit over the corners (sign-off run; short, limit_loop, overload and wake benches)
    :header-rows: 1
 
    * - Figure
@@ -157,25 +158,37 @@ probe at isense in regulation at slow_cold (schematic, a run of our own) put its
      - slow_cold
      - fast_hot
    * - Supply current 10 us into the short
-     - 67.1 mA
-     - 60.3 mA
-     - 74.2 mA
+     - 67.6 mA
+     - 60.8 mA
+     - 75.2 mA
+   * - Peak in the first microsecond of the short, and its width above 100 mA
+     - 251 mA, 0.20 us
+     - 142 mA, 0.15 us
+     - 326 mA, 0.25 us
    * - Limit loop margin, VOUT shorted
-     - 82.6 deg
-     - 61.1 deg
-     - 103.4 deg
-   * - Largest 1 us mean at wake-up, 10 mohm
-     - 76.1 mA
-     - 65.5 mA
-     - 84.3 mA
+     - 91.0 deg
+     - 100.8 deg
+     - 81.9 deg
+   * - Limit loop margin, VOUT held at 1.1 / 1.15 / 1.18 V
+     - 91.6 / 92.4 deg / limit idle
+     - 101.2 / 102.2 deg / limit idle
+     - 82.7 / 83.3 / 97.1 deg
+   * - Largest supply peak-to-peak in the overload bench
+     - 0.14 mA
+     - 0.03 mA
+     - 0.01 mA
+   * - Largest 1 us mean at wake-up, 10 mohm, cold start / restart
+     - 85.0 / 82.8 mA
+     - 74.7 / 74.1 mA
+     - 93.8 / 80.6 mA
    * - End of the catch-up after enable
-     - 23.6 us
-     - 33.6 us
-     - 17.6 us
+     - 23.2 us
+     - 35.7 us
+     - 17.1 us
 
-With 30 mismatch samples the short current spans 50.7 mA (mean less three sigma, ss, 125 C,
-2.7 V) to 88.6 mA (mean plus three sigma, ff, -40 C, 3.6 V), the two ends of the window in the
-crossings below. The drive row, which sees the limit at slow, 125 C and 2.7 V, keeps 325 mV.
+With 30 mismatch samples the short current spans 52.8 mA (mean less three sigma, ss, 125 C,
+2.7 V) to 88.0 mA (mean plus three sigma, ff, -40 C, 3.6 V), the two ends of the window in the
+crossings below. The drive row, which sees the limit at slow, 125 C and 2.7 V, keeps 343 mV.
 
 Enable and shutdown edges
 -------------------------
@@ -290,21 +303,21 @@ are left out.
      - 697
      - 557 (fast_hot)
    * - Bias MLA, MLB
-     - 10
-     - 1672
-     - 1294 (slow_cold)
+     - 46
+     - 1690
+     - 1230 (slow_cold)
    * - Bias MLF
      - 164
-     - 824
-     - 198 (slow_cold)
-   * - Buffer MF1
-     - 182
-     - 2121
-     - 1688 (slow_cold)
+     - 825
+     - 199 (slow_cold)
+   * - Buffer MF1 (at rest, 5 uA)
+     - 27
+     - 2026
+     - 1608 (slow_cold)
    * - Buffer MB1
-     - 274
-     - 760
-     - 644 (slow_cold)
+     - 132
+     - 986
+     - 849 (slow_cold)
    * - Buffer MSD (at the trip point)
      - 367
      - 661
@@ -322,9 +335,10 @@ are left out.
      - 1576
      - 1553 (fast_hot)
 
-The buffer's sense and reference figures come from a run of ``signoff run
-signoff/legwake_buffer.toml`` after its bench's replicas were resized to the 2 um by 2 um units;
-the others from the sign-off run.
+The buffer and bias figures come from the block benches of their own configurations
+(``signoff/legwake_buffer.toml``, ``signoff/legwake_bias.toml``) in the same CI run, the others
+from the sign-off run. At rest the follower carries only its fixed 5 uA and sits near weak
+inversion (0 mV of overdrive at fast_hot), and its current rises with load.
 
 Crossings
 ---------
@@ -407,7 +421,7 @@ and ``pg.sp`` (thresholds and delays). The bench writes them to a parameter file
 on a wake at 1 mA and a 1 to 20 mA step, runs the transistors' own wake and step in
 ``regulator.sp``, and measures both with the same procedures of scripts/measure.tcl.
 
-.. list-table:: Model against transistors (model bench in the CI run of 2026-12-25 at 15:00 UTC, extracted core)
+.. list-table:: Model against transistors (model bench in the sign-off run, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -415,23 +429,23 @@ on a wake at 1 mA and a 1 to 20 mA step, runs the transistors' own wake and step
      - slow_cold
      - fast_hot
    * - Wake-up to 2%, model / transistors
-     - 68.2 / 68.0 us
-     - 108.2 / 106.6 us
-     - 37.4 / 37.2 us
+     - 68.4 / 68.1 us
+     - 108.3 / 108.0 us
+     - 37.7 / 37.5 us
    * - Wake-up error (row model_agreement, 10% or less)
+     - 0.4%
      - 0.3%
-     - 1.5%
      - 0.5%
    * - Largest 1 us mean of the supply current at wake-up, model / transistors
-     - 66.9 / 76.2 mA
-     - 60.1 / 65.5 mA
-     - 74.0 / 84.3 mA
+     - 67.5 / 85.0 mA
+     - 60.6 / 74.7 mA
+     - 75.0 / 93.8 mA
    * - Undershoot, 1 to 20 mA in 1 us, model / transistors
-     - 6.7 / 6.3 mV
-     - 6.8 / 6.3 mV
-     - 8.6 / 8.1 mV
+     - 8.3 / 7.8 mV
+     - 8.2 / 7.7 mV
+     - 11.1 / 10.5 mV
 
-The model's inrush reads about 10% below the transistors', because the model clamps at the limit
+The model's inrush reads about 20% below the transistors', because the model clamps at the limit
 at once while the transistors' limit overshoots as it engages. The row model_inrush holds the
 model's inrush at 100 mA. The planted fault ib_lim_mirror_wide makes the ib_lim output mirror four
 times too wide in the schematic and in the layout; ib_lim rises from 2.9 to 11.8 uA and the

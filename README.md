@@ -9,15 +9,18 @@ amplifier's gain is held near 34 dB and every other pole sits above the loop's c
 follows the output-pole compensation of Guruprasad and Shama, "Area Efficient, Low Quiescent
 Current and Low Dropout Voltage Regulator Using 180nm CMOS Technology", section 2.
 
-This is release 0.3, which completes the specification. The error amplifier, buffer, bias and
-enable switch are drawn in Magic and simulated from their extracted layouts; the pass device and
-the power-good comparator stay schematics with estimated wire loads. A current limit from a
-sense finger of the pass device holds a short on VOUT, and a cold start, to about 60 to 75 mA.
-A timed SystemVerilog model of wake-up and load response takes its parameters from block
-simulations at each corner, and the wake-up sequencer `legwake_seq` (SystemVerilog on
-sg13g2_stdcell) drives EN in the whole-circuit bench, where its synthesised gate-level netlist
-runs in Icarus beside the transistors through ngspice's d_cosim. The datasheet carries
-the untrimmed error budget of output accuracy.
+This is release 0.4, the first that is signed off: `signoff run` ends SIGNOFF PASS on the
+regulator's configuration and on each of the four drawn cells'. The error amplifier, buffer, bias
+and enable switch are drawn in Magic and simulated from their extracted layouts, and the pass
+device and the power-good comparator stay schematics with estimated wire loads. A current limit
+from a sense finger of the pass device holds a short on VOUT, a cold start and a restart to about
+60 to 75 mA, through one path that its own dominant pole sets. The follower that drives the pass
+gate takes a current that rises with load, so the regulator draws 49 uA at no load. A timed
+SystemVerilog model of wake-up and load response takes its parameters from block simulations at
+each corner, and the wake-up sequencer `legwake_seq` (SystemVerilog on sg13g2_stdcell) drives EN
+in the whole-circuit bench, where its synthesised gate-level netlist runs in Icarus beside the
+transistors through ngspice's d_cosim. The datasheet carries the untrimmed error budget of output
+accuracy and the ground current over load.
 
 ```
  EN (VDDL) --> legwake_switch --> en_hv, en_hv_b to every block; pull-ups on ea_out and gate
@@ -42,102 +45,72 @@ the untrimmed error budget of output accuracy.
 
 ## Results
 
-Every row of the specification and of the project, with its limit and its worst figure over the
-corners. The figures come from the CI run of 2026-12-25 at 15:00 UTC (`.ci/run` on a clean
-clone of this tree's circuits, benches and scripts, which runs `make test` and with it `make
-signoff`; these notes were brought up to date after it), in which the four drawn
-cells are simulated from their extracted layouts and the pass device and power-good comparator
-from their schematics; that is the source called extracted core below. The figures at every
-corner are in that run's `build/signoff/legwake/spec/table.md` and in the datasheet.
+Every row of the specification and of the project, with its limit, its worst figure over the
+corners and its margin. The figures come from the CI run of 2026-12-25 from 22:58 UTC (`.ci/run`
+on a clean clone of commit 2659eb2 with an empty HOME on 8 cores, which runs `make test` and with
+it `make signoff`). In that run the four drawn cells are simulated from their extracted layouts
+and the pass device and power-good comparator from their schematics, called extracted core
+below. The figures at every corner are in that run's `build/signoff/legwake/spec/table.md` and in
+the datasheet.
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| output_low (30 samples, mean less 3 sigma) | at least 1.164 V | 1.171 V | slow_cold | extracted core |
-| output_high (30 samples, mean plus 3 sigma) | at most 1.236 V | 1.226 V | fast_hot | extracted core |
-| drive_margin | at least 300 mV | 325 mV | slow, 125 C, 2.7 V | extracted core |
-| phase_margin (0 to 20 mA, 10 mohm and 0.5 ohm) | at least 45 deg | 64.0 deg | typical, 20 mA, 10 mohm | extracted core |
-| undershoot (1 to 20 mA, 1 us edge) | at most 100 mV | 8.1 mV | fast_hot | extracted core |
-| wake_time (1 mA) | at most 150 us | 106.8 us | slow_cold | extracted core |
-| wake_overshoot (1 mA) | at most 5 % | 0.00 % | slow_cold | extracted core |
-| quiescent (no load) | at most 100 uA | 73.5 uA | typical | extracted core |
-| shutdown_current | at most 2 uA | 0.61 uA | fast_hot | extracted core |
-| psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 47.0 dB | slow_cold | extracted core |
-| quiescent_stretch (stretch) | at most 50 uA | 73.5 uA, missed | typical | extracted core |
-| function_typical, function (the gate-level sequencer in Icarus drives EN through a kit buffer) | 0 failed checks | 0 at every corner (see below) | | extracted core |
-| bias_startup | at least 1 uA | 2.25 uA | slow_cold | extracted core |
-| model_agreement (model against transistors, wake-up) | at most 10 % | 1.5 % | slow_cold | model, and extracted core |
-| sequencer_bench, sequencer_reset | 0 | 0 and 0 | RTL and gate level | logic in Icarus |
-| flow_setup, flow_hold | slack 0 ns or more | 9.35 ns, 0.118 ns | slow and fast Liberty, 5% derate | routed sequencer |
-| flow_routing | 0 violations | 0 | | routed sequencer |
+| Row | Limit | Worst figure | Margin | Where | Source |
+|---|---|---|---|---|---|
+| output_low (30 samples, mean less 3 sigma) | at least 1.164 V | 1.1718 V | 7.8 mV | slow_cold | extracted core |
+| output_high (30 samples, mean plus 3 sigma) | at most 1.236 V | 1.2322 V | 3.8 mV | fast_hot | extracted core |
+| drive_margin | at least 300 mV | 342.7 mV | 42.7 mV | slow, 125 C, 2.7 V | extracted core |
+| phase_margin (0 to 20 mA, 10 mohm and 0.5 ohm) | at least 45 deg | 65.8 deg | 20.8 deg | typical, 20 mA, 10 mohm | extracted core |
+| undershoot (1 to 20 mA, 1 us edge) | at most 100 mV | 10.5 mV | 89.5 mV | fast_hot | extracted core |
+| wake_time (1 mA) | at most 150 us | 108.2 us | 41.8 us | slow_cold | extracted core |
+| wake_overshoot (1 mA) | at most 5 % | 0.00 % | 5 % | slow_cold | extracted core |
+| quiescent (no load) | at most 100 uA | 48.8 uA | 51.2 uA | typical | extracted core |
+| shutdown_current | at most 2 uA | 0.60 uA | 1.40 uA | fast_hot | extracted core |
+| psrr (stretch, 100 kHz, 20 mA) | at least 30 dB | 47.9 dB | 17.9 dB | slow_cold | extracted core |
+| quiescent_stretch (stretch) | at most 50 uA | 48.8 uA | 1.2 uA | typical | extracted core |
+| function_typical, function (the gate-level sequencer in Icarus drives EN through a kit buffer) | 0 failed checks | 0 | | every corner | extracted core |
+| bias_startup | at least 1 uA | 2.25 uA | 1.25 uA | slow_cold | extracted core |
+| model_agreement (model against transistors, wake-up) | at most 10 % | 0.53 % | 9.5 % | fast_hot | model, and extracted core |
+| sequencer_bench, sequencer_reset | 0 | 0 and 0 | | RTL and gate level | logic in Icarus |
+| flow_setup, flow_hold | slack 0 ns or more | 9.35 ns, 0.118 ns | 9.35 ns, 0.118 ns | slow and fast Liberty, 5% derate | routed sequencer |
+| flow_routing | 0 violations | 0 | | | routed sequencer |
 
 The project's own rows, from the design review:
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| short_current (10 us into a 0.1 ohm short) | at most 100 mA | 74.2 mA | fast_hot | extracted core |
-| short_recovery (overshoot after the short) | at most 5 % | 0.03 % | slow_cold | extracted core |
-| wake_inrush (largest 1 us mean, cold start and restart) | at most 100 mA | 93.8 mA, the cold start | fast_hot, 10 mohm | extracted core |
-| limit_margin (VOUT shorted, held at 0.6 V) | at least 45 deg | 61.1 deg | slow_cold | extracted core |
-| limit_low (30 samples, mean less 3 sigma) | at least 30 mA | 50.7 mA | slow, 125 C, 2.7 V | extracted core |
-| limit_high (30 samples, mean plus 3 sigma) | at most 100 mA | 88.6 mA | fast, -40 C, 3.6 V | extracted core |
-| stress_over_vdd (any two terminals, at 3.6 V) | at most 100 mV | 91.6 mV | fast_hot | extracted core |
-| switch_crossing | at most 100 ns | 21.7 ns | slow_cold, VDD 3.6 V | extracted switch |
-| pg_fall_offset (30 samples) | 1.005 to 1.035 V | 1.011 to 1.027 V | typical | schematic comparator |
-| pg_rise_offset (30 samples) | 1.089 to 1.119 V | 1.096 to 1.111 V | typical | schematic comparator |
-| LU.b and wide-line spacing (own script) | 0 violations | 0 | the four GDS files | layout |
-| sequence (enable pulses, restart, loss of VDDL) | 0 failed checks | 0 | every corner | extracted core |
-| idle_output (VOUT at no load after a wake) | 1.164 to 1.236 V | 1.19 to 1.21 V | every corner | extracted core |
-| model_inrush (the model's cold-start inrush) | at most 100 mA | 74.0 mA | fast_hot | model |
-| limit_handover (limit loop, VOUT held at 1.1 and 1.15 V) | at least 45 deg | -39.9 deg, missed | slow_cold, 1.15 V | extracted core |
+| Row | Limit | Worst figure | Margin | Where | Source |
+|---|---|---|---|---|---|
+| short_current (10 us into a 0.1 ohm short) | at most 100 mA | 75.2 mA | 24.8 mA | fast_hot | extracted core |
+| short_recovery (overshoot after the short) | at most 5 % | 0.02 % | 5 % | typical | extracted core |
+| wake_inrush (largest 1 us mean, cold start and restart after 50 us of EN low at 20 mA) | at most 100 mA | 93.8 mA | 6.2 mA | fast_hot, cold start | extracted core |
+| limit_margin (VOUT shorted, held at 0.6 V) | at least 45 deg | 81.9 deg | 36.9 deg | fast_hot | extracted core |
+| limit_handover (VOUT held at 1.1, 1.15 and 1.18 V) | at least 45 deg | 82.7 deg | 37.7 deg | fast_hot, 1.1 V | extracted core |
+| overload_ripple (supply peak-to-peak, VOUT clamped and resistive steps) | at most 1 mA | 0.14 mA | 0.86 mA | typical | extracted core |
+| limit_low (30 samples, mean less 3 sigma) | at least 30 mA | 52.8 mA | 22.8 mA | slow, 125 C, 2.7 V | extracted core |
+| limit_high (30 samples, mean plus 3 sigma) | at most 100 mA | 88.0 mA | 12.0 mA | fast, -40 C, 3.6 V | extracted core |
+| stress_over_vdd (any two terminals, at 3.6 V) | at most 100 mV | 97.0 mV | 3.0 mV | slow_cold | extracted core |
+| switch_crossing | at most 100 ns | 21.7 ns | 78.3 ns | slow_cold, VDD 3.6 V | extracted switch |
+| pg_fall_offset (30 samples) | 1.005 to 1.035 V | 1.011 to 1.027 V | 5.8 mV | typical | schematic comparator |
+| pg_rise_offset (30 samples) | 1.089 to 1.119 V | 1.096 to 1.111 V | 6.7 mV | typical | schematic comparator |
+| LU.b and wide-line spacing (own script) | 0 violations | 0 | | the four GDS files | layout |
+| sequence (enable pulses, restart, loss of VDDL) | 0 failed checks | 0 | | every corner | extracted core |
+| idle_output (VOUT at no load after a wake) | 1.164 to 1.236 V | 1.199 to 1.218 V | 18.2 mV | every corner | extracted core |
+| model_inrush (the model's cold-start inrush) | at most 100 mA | 75.0 mA | 25.0 mA | fast_hot | model |
 
 Each drawn cell also passes the kit's DRC and LVS and one row of its block bench in a
 configuration of its own (`signoff/legwake_bias.toml`, `legwake_buffer.toml`, `legwake_ea.toml`,
-`legwake_switch.toml`); all four end SIGNOFF PASS in the same run. That CI run, with an empty
-HOME, ended `6 passed, 0 failed` and took about 55 minutes on 8 cores, nearly all of it the
-system bench with the sequencer's 1,100 transistors (about 20 minutes at typical and fast_hot
-and 50 at slow_cold). The system bench now runs the sequencer's gate-level netlist in Icarus
-beside the transistors. Its 440 us take 2.1 minutes at typical, 2.6 at slow_cold and 2.2 at
-fast_hot on one core, with 0 failed checks at each (`signoff sim` runs of 2026-12-25 from 19:45
-to 19:51 UTC, extracted core). The regulator's configuration alone, `signoff run
-signoff/legwake.toml -j 2` from 20:13 UTC, then took 21 minutes on 2 cores and ended SIGNOFF OPEN
-on limit_handover alone, with function_typical and function met at every corner and the same
-figures. `.ci/run` on a clean clone with an empty HOME, held to 2 cores by `taskset -c 0,1`
-(commit 42e1b14, from 20:42 UTC), ended `6 passed, 0 failed` in 22.3 minutes, with the same
-verdicts. A CI run on 8 cores has not been timed since that change. The run with the sequencer at
-transistor level is kept outside CI as `make system-transistors` (14.6 minutes at typical, 0
-failed checks, a run from 19:53 UTC).
+`legwake_switch.toml`). In that CI run all five configurations ended SIGNOFF PASS, the four
+planted faults were each caught, no bench's operating point needed ngspice's transient fallback,
+and `.ci/run` ended `6 passed, 0 failed` after 8 minutes 20 seconds on 8 cores. CI_2CORE_SENTENCE
 
-The system bench's key events, in us from the edge that starts each unless another unit is given:
-
-| Event | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| en after the reset's release (16 cycles) | 15.5 | 15.5 | 15.5 |
-| PG after en, wake at 1 mA | 46.7 | 73.7 | 25.8 |
-| ready after PG (2 + 16 cycles) | 18.3 | 18.3 | 18.2 |
-| undershoot of the 1 to 20 mA step, mV | 5.9 | 4.1 | 8.0 |
-| ready after the request dip | 2.2 | 2.2 | 2.2 |
-| en low after the dip | 16.0 | 16.0 | 16.0 |
-| VOUT when en rises again at 20 mA, V | 0.886 | 0.890 | 0.890 |
-| further droop after that restart, mV | 16.1 | 26.7 | 11.8 |
-| PG after that restart | 24.5 | 38.0 | 13.2 |
-| en after VDDL returns | 15.8 | 15.8 | 15.8 |
-| droop after that restart, mV | 1.2 | 2.9 | 0.7 |
-| ready after the request's release | 2.2 | 2.2 | 2.2 |
-| longest PG high with SENSE below 1.02 V | 0 | 0 | 0 |
-
-The verdict of the regulator's configuration is SIGNOFF OPEN, and what fails is listed in
-`signoff/pending`, which CI prints:
-
-- limit_handover: at slow_cold the current limit is unstable where it hands back to the main
-  loop (-39.9 deg with VOUT held at 1.15 V); three recorded attempts did not close it.
-- quiescent_stretch, a stretch row, is missed: the 30 uA follower and 12 uA tail that the phase
-  margin needs, and the current limit's reference, cost about 24 uA over its 50 uA.
+`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification is open.
+What the rows leave thin is the upper output (3.8 mV under its limit at fast_hot), the device
+stress at the 3.6 V rail (3 mV under the project's own limit) and the wake inrush at fast_hot
+(6.2 mA under). The first microsecond of a short, a cold start or a restart is recorded but not
+held: the supply current peaks at up to 326 mA for 0.25 us at fast_hot, as the datasheet gives.
 
 | Drawn cell | Layout |
 |---|---|
 | legwake_ea, 115.8 um by 88.6 um | ![legwake_ea](doc/plots/layout_legwake_ea.png) |
 | legwake_bias, 206.7 um by 28.8 um | ![legwake_bias](doc/plots/layout_legwake_bias.png) |
-| legwake_buffer, 116.1 um by 24.2 um | ![legwake_buffer](doc/plots/layout_legwake_buffer.png) |
+| legwake_buffer, 141.9 um by 32.4 um | ![legwake_buffer](doc/plots/layout_legwake_buffer.png) |
 | legwake_switch, 305.1 um by 21.4 um | ![legwake_switch](doc/plots/layout_legwake_switch.png) |
 
 ## Sign-off
@@ -145,7 +118,7 @@ The verdict of the regulator's configuration is SIGNOFF OPEN, and what fails is 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every
 row above over the three corners of the specification and prints a verdict on its last line.
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending
-list, and this release stands there.
+list.
 
 The main job is
 
@@ -163,9 +136,9 @@ image, all in `build/logic/`), `make layout` (the four drawn cells from their Ma
 into `build/layout/`), `make flow` (the sequencer through the stock OpenROAD flow, as the flow
 bench runs it), `make benches` (types out the stress bench), `make characterise` (pass device
 per um), `make system-transistors` (the system bench's earlier sequence with the synthesised
-sequencer at transistor level, 20 to 50 minutes a corner, which stops at fast_hot on a too-small
-time step, see the design failures), `make crossings` (the crossings of the specification's ranges, recorded in the design
-notes), `make datasheet` (the error budget and the figures of the benches that no row uses,
+sequencer at transistor level, 15 to 50 minutes a corner, which stops at fast_hot on a too-small
+time step, see the design failures), `make crossings` (the crossings of the specification's
+ranges, recorded in the design notes), `make datasheet` (the error budget and the figures of the benches that no row uses,
 about 12 minutes), `make plots` (the datasheet's plots, from the last sign-off run and the last
 `make datasheet`) and `make layout-plots`. They need ngspice, xschem, Magic, Netgen, KLayout
 with its Python module (`PYTHON_EXE`), Yosys, Icarus Verilog, OpenROAD with
