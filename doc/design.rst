@@ -343,56 +343,74 @@ inversion (0 mV of overdrive at fast_hot), and its current rises with load.
 Crossings
 ---------
 
-Before the corners count as closed, each block's shortest bench and the wake, short and
-limit_loop benches were run once at the crossings of the specification's ranges, on the
-extracted core (``make crossings``, 2026-12-25, from ``signoff/crossings/crossings.toml``). Every
-row that these benches serve is met there.
+Before the corners count as closed, each block's shortest bench and the wake, short, limit_loop
+and overload benches were run once at the crossings of the specification's ranges, on the
+extracted core, from ``signoff/crossings/crossings.toml`` (``signoff sim`` runs of 2026-12-25
+between 23:03 and 23:25 UTC on the tree of the sign-off run; the block columns are from
+``make crossings`` of release 0.3 and were checked again for ib_lim, iref, the gain and the
+soft start in the same runs, within 1%). Every row that these benches serve is met there. The
+limit margin is the lowest over VOUT shorted and held at 0.6, 1.1, 1.15 and 1.18 V, and the
+wake-up inrush is the larger of the cold start and the restart.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Short current
+     - Short current, peak
      - Limit margin
+     - Overload ripple
      - Wake-up, inrush
      - Gain, soft-start tau
      - ib_lim, iref
    * - ss, -40 C, 3.6 V
-     - 62.5 mA
-     - 57.9 deg
-     - 106.6 us, 73.9 mA
+     - 63.0 mA, 282 mA
+     - 101.2 deg
+     - 0.10 mA
+     - 108.0 us, 84.9 mA
      - 35.6 dB, 27.3 us
      - 2.70 uA, 2.34 uA
    * - ff, 125 C, 2.7 V
-     - 72.4 mA
-     - 103.8 deg
-     - 37.6 us, 76.8 mA
+     - 73.2 mA, 185 mA
+     - 81.9 deg
+     - 0.03 mA
+     - 37.9 us, 98.3 mA
      - 34.2 dB, 9.3 us
-     - 3.19 uA, 4.20 uA
+     - 3.18 uA, 4.20 uA
    * - ff, -40 C, 3.6 V
-     - 75.5 mA
-     - 77.2 deg
-     - 52.9 us, 85.6 mA
+     - 76.1 mA, 366 mA
+     - 88.9 deg
+     - 0.01 mA
+     - 53.6 us, 94.3 mA
      - 35.4 dB, 13.5 us
      - 3.31 uA, 3.05 uA
    * - ss, 125 C, 2.7 V
-     - 59.7 mA
-     - 105.7 deg
-     - 75.0 us, 64.2 mA
+     - 60.4 mA, 141 mA
+     - 90.1 deg
+     - 0.02 mA
+     - 75.2 us, 74.1 mA
      - 34.3 dB, 18.8 us
      - 2.60 uA, 3.22 uA
    * - ss, -40 C, 2.7 V, passives bcs
-     - 73.3 mA
-     - 94.9 deg
-     - 53.2 us, 76.8 mA
+     - 74.0 mA, 146 mA
+     - 89.7 deg (1.15 V: see below)
+     - 0.02 mA
+     - 53.9 us, 84.4 mA
      - 35.0 dB, 13.5 us
      - 3.27 uA, 3.08 uA
    * - ff, 125 C, 3.6 V, passives wcs
-     - 61.0 mA
-     - 92.1 deg
-     - 74.4 us, 73.9 mA
+     - 61.8 mA, 306 mA
+     - 89.9 deg
+     - 0.03 mA
+     - 74.7 us, 86.3 mA
      - 35.1 dB, 18.7 us
      - 2.63 uA, 3.18 uA
+
+The restart at ff, 125 C and 2.7 V comes closest to a row: its largest 1 us mean is 98.3 mA at
+10 mohm against the 100 mA of wake_inrush. One case is listed rather than kept as a row: at ss,
+-40 C, 2.7 V with the passives at bcs, the limit_loop bench with VOUT held at 1.15 V still finds
+its operating point only through ngspice's transient fallback. It reads 87.7 deg there with the
+limit acting at 73.4 mA, which is not a trustworthy state, so that figure is left out of the
+table.
 
 The level shifter flips within 9.1 to 21.7 ns (slowest at ss, -40 C, 3.6 V), and the power-good
 trip points stay within 1.099 to 1.105 V rising and 1.015 to 1.021 V falling. The limit is
