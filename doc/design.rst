@@ -54,7 +54,7 @@ Blocks
        hysteresis, and vref_ss against the rising tap), a NOR and an output inverter on VDDL
      - about 2.5 uA
 
-The quiescent current at typical is 48.1 uA (idle bench), against 73.5 uA in release 0.3, because
+The quiescent current at typical is 48.8 uA (idle bench), against 73.5 uA in release 0.3, because
 the follower now takes its 30 uA only at full load (see "Load-adaptive follower").
 
 Pass device

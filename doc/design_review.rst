@@ -75,8 +75,8 @@ release and stands in ``signoff/pending``.
      - sequence bench, EN-low pulses of 1 and 5 us at 20 mA with EN from the bench (row
        sequence, printing short_pulse_droop_mv and long_pulse_droop_mv); sequencer bench with 1
        and 5 cycle request pulses (row sequencer_bench) and the planted fault that keeps the
-       filter while en is low. The system bench with the sequencer at transistor level runs no
-       pulse (R23).
+       filter while en is low. The system bench with the sequencer in Icarus adds a 3 us
+       request dip at 20 mA (R25).
    * - R7
      - serious
      - Re-enable after a short off-time with the output still charged. PG sees SENSE above its
@@ -189,16 +189,18 @@ ran no simulation (R18 to R22).
      - serious
      - The limit's loop, with VOUT held, has only ea_out and the gate as poles and crosses far
        above the gate pole; a high-impedance comparison node would add gain and oscillate.
-     - The comparison node cmp integrates the sense excess on 0.5 pF through 250 kohm (a zero),
-       and drives ea_out through an NMOS follower, so ea_out is low-impedance while the limit
-       acts and the loop has one dominant pole.
+     - The comparison node cmp integrates the sense excess on its capacitor through a zero
+       resistor (1.35 pF and 22 kohm since R24), and drives ea_out through an NMOS follower, so
+       ea_out is low-impedance while the limit acts and the loop has one dominant pole.
      - limit_loop bench, row limit_margin with VOUT shorted and held at 0.6 V, at every corner.
    * - R19
      - medium
      - At a short the follower pulls the 9 pF gate down in tens of ns, and its 30 uA lifts it
        again at only about 3 V/us once the limit acts.
-     - While cmp is high, MB4 adds 60 uA to the gate. The current 10 us into a short is held by a
-       row; the first microsecond is printed as a peak and a width.
+     - Release 0.2 added a 60 uA gate boost while cmp was high, which R24 removed again. Since
+       then the follower's adaptive share, about 25 uA at the limit, lifts the gate. The current
+       10 us into a short is held by a row, and the first microsecond is printed as a peak and a
+       width.
      - short bench (short_peak_ma, short_over_100ma_us).
    * - R20
      - medium
