@@ -129,7 +129,7 @@ let dip_en_low_us = (dip_en_rise_s - dip_en_fall_s)*1e6
 echo "dip_ready_us = $&dip_ready_us"
 echo "dip_en_lag_us = $&dip_en_lag_us"
 echo "dip_en_low_us = $&dip_en_low_us"
-let check_dip_ready = dip_ready_us lt 4
+let check_dip_ready_fall = dip_ready_us lt 4
 let check_dip_en = (dip_en_lag_us gt 0.5)*(dip_en_lag_us lt 1.5)
 let check_dip_en_low = (dip_en_low_us gt 15.5)*(dip_en_low_us lt 17)
 
@@ -241,7 +241,7 @@ let check_pg_false = pg_false_us lt 5
 * checks, then the count of failures; a check counts as failed until its own vector says that it
 * passed, so a check that a broken run could not compute stays a failure
 let failures = 0
-foreach check check_ramp_vout check_ramp_pg check_ramp_en check_ramp_ready check_wake_en check_wake_ready_lag check_wake_vout check_wake_pg check_wake_ready check_step_undershoot check_step_vout check_step_pg check_step_ready check_dip_ready check_dip_en check_dip_en_low check_dip_droop check_dip_pg_order check_dip_ready_lag check_dip_vout check_dip_pg check_dip_ready check_lost_en check_lost_ready check_lost_en_hv check_lost_gate check_back_en check_back_droop check_back_pg_order check_back_ready_lag check_back_vout check_back_pg check_back_ready check_release_ready check_release_en check_release_pg check_release_en_low check_release_gate check_no_fault check_pg_false
+foreach check check_ramp_vout check_ramp_pg check_ramp_en check_ramp_ready check_wake_en check_wake_ready_lag check_wake_vout check_wake_pg check_wake_ready check_step_undershoot check_step_vout check_step_pg check_step_ready check_dip_ready_fall check_dip_en check_dip_en_low check_dip_droop check_dip_pg_order check_dip_ready_lag check_dip_vout check_dip_pg check_dip_ready check_lost_en check_lost_ready check_lost_en_hv check_lost_gate check_back_en check_back_droop check_back_pg_order check_back_ready_lag check_back_vout check_back_pg check_back_ready check_release_ready check_release_en check_release_pg check_release_en_low check_release_gate check_no_fault check_pg_false
   print $check
   let failures = failures + 1
   let failures = failures - $check

@@ -411,9 +411,11 @@ The system bench runs the whole regulator at transistor level with the sequencer
 gate-level netlist on the kit's Verilog cell models in Icarus, coupled to ngspice through
 d_cosim. The sequencer's en drives EN through the kit's sg13g2_buf_1 at transistor level on
 VDDL, and the sequencer's reset follows VDDL, as the chip's power-on reset would. The sequence
-takes 440 us. Of its 40 checks, the one on ready falling within 4 us of the request dip shares
-its name with the later check that ready is back, so the bench counts the second twice and the
-first not at all. Its figure is 2.2 us at every corner.
+takes 440 us and makes 40 checks. In the sign-off run the check on ready falling within 4 us of
+the request dip shared its name with the later check that ready is back, so the bench counted
+the second twice and the first not at all. The bench now names them apart, and signoff sim runs
+of 2026-12-25 at 23:31 UTC count all 40 with 0 failures at each corner (ready falls 2.2 us after
+the dip at every corner).
 
 The system bench's earlier sequence with the synthesised sequencer at transistor level on the
 kit's stdcells is kept as ``make system-transistors``, outside CI. It gave 0 failed checks at

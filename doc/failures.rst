@@ -383,3 +383,12 @@ for 0.2 us (signoff sim runs of 2026-12-25). At typical the restart's peak rose 
 155 mA, because the half-risen ib_lim had limited lower for a moment. The amplifier's loop keeps
 79 to 81 degrees (an AC run of our own breaking it at MLB's gate on the extracted cell).
 
+Two system-bench checks under one name
+--------------------------------------
+
+The co-simulated system bench defined ``check_dip_ready`` twice, once for ready falling within
+4 us of the request dip and once for ready being back after the restart. The count of failures
+read the second twice and the first never (found by reading the bench after the CI run of
+2026-12-25 at 22:58 UTC, where both would have passed). The first is now
+``check_dip_ready_fall``, and the three corners count 0 failures with it.
+
