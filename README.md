@@ -98,7 +98,11 @@ Each drawn cell also passes the kit's DRC and LVS and one row of its block bench
 configuration of its own (`signoff/legwake_bias.toml`, `legwake_buffer.toml`, `legwake_ea.toml`,
 `legwake_switch.toml`). In that CI run all five configurations ended SIGNOFF PASS, the four
 planted faults were each caught, no bench's operating point needed ngspice's transient fallback,
-and `.ci/run` ended `6 passed, 0 failed` after 8 minutes 20 seconds on 8 cores. CI_2CORE_SENTENCE
+and `.ci/run` ended `6 passed, 0 failed` after 8 minutes 20 seconds on 8 cores. The same commit on a clean clone held to 2 cores
+(`taskset -c 0,1 bash .ci/run`, from 23:11 UTC, with `make datasheet` on the other cores for its
+first 7 minutes) ended the same way after 23 minutes 54 seconds. The longest single bench at one
+corner is the overload bench, about 2.5 minutes, and the co-simulated system bench takes about
+2 minutes a corner.
 
 `signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification is open.
 What the rows leave thin is the upper output (3.8 mV under its limit at fast_hot), the device
@@ -139,7 +143,7 @@ per um), `make system-transistors` (the system bench's earlier sequence with the
 sequencer at transistor level, 15 to 50 minutes a corner, which stops at fast_hot on a too-small
 time step, see the design failures), `make crossings` (the crossings of the specification's
 ranges, recorded in the design notes), `make datasheet` (the error budget and the figures of the benches that no row uses,
-about 12 minutes), `make plots` (the datasheet's plots, from the last sign-off run and the last
+about 7 minutes), `make plots` (the datasheet's plots, from the last sign-off run and the last
 `make datasheet`) and `make layout-plots`. They need ngspice, xschem, Magic, Netgen, KLayout
 with its Python module (`PYTHON_EXE`), Yosys, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, tclsh, and gnuplot
