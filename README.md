@@ -104,8 +104,10 @@ first 7 minutes) ended the same way after 23 minutes 54 seconds. The longest sin
 corner is the overload bench, about 2.5 minutes, and the co-simulated system bench takes about
 2 minutes a corner.
 
-`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification is open.
-What the rows leave thin is the upper output (3.8 mV under its limit at fast_hot), the device
+`signoff/pending`, which CI prints, holds no row, cell or fault of the specification. It holds
+one item of the project's own: the datasheet's untrimmed error budget, summed as magnitudes,
+reaches 44.0 mV at fast_hot against the 36 mV of 3%, while the output rows with mismatch hold
+there because the offset and the load term have opposite signs. What the rows leave thin is the upper output (3.8 mV under its limit at fast_hot), the device
 stress at the 3.6 V rail (3 mV under the project's own limit) and the wake inrush at fast_hot
 (6.2 mA under). The first microsecond of a short, a cold start or a restart is recorded but not
 held: the supply current peaks at up to 326 mA for 0.25 us at fast_hot, as the datasheet gives.
