@@ -102,7 +102,10 @@ and `.ci/run` ended `6 passed, 0 failed` after 8 minutes 20 seconds on 8 cores. 
 (`taskset -c 0,1 bash .ci/run`, from 23:11 UTC, with `make datasheet` on the other cores for its
 first 7 minutes) ended the same way after 23 minutes 54 seconds. The longest single bench at one
 corner is the overload bench, about 2.5 minutes, and the co-simulated system bench takes about
-2 minutes a corner.
+2 minutes a corner. After the README, datasheet and system bench's check names were brought up to
+date, `.ci/run` ran once more on a clean clone of commit fdff7ac on 8 cores (from 23:36 UTC): the
+same verdicts and the same figures in `values.csv`, `6 passed, 0 failed` after 8 minutes 17
+seconds.
 
 `signoff/pending`, which CI prints, holds no row, cell or fault of the specification. It holds
 one item of the project's own: the datasheet's untrimmed error budget, summed as magnitudes,
