@@ -32,9 +32,9 @@ lifts the 24 fF shift node within 2 us} 60 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -260 0 0 {name=CP1 w=4u l=4u model=cap_cmim spiceprefix=X m=1}
 N 300 -290 300 -320 {}
 N 300 -230 300 -100 {}
-T {about 24 fF: shift follows a rising
-VDD, so power-up lands in shutdown,
-also against the extracted wiring} 330 -215 0 0 0.2 0.2 {}
+T {about 24 fF: shift follows VDD rising
+within 20 us, so power-up lands in
+shutdown, also against the extracted wiring} 330 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -260 0 1 {name=MPK w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 580 -290 580 -320 {}
 N 580 -260 560 -260 {}

@@ -4,6 +4,7 @@ Legwake datasheet, release 0.4
 Legwake is a 1.2 V, 20 mA low-dropout regulator on IHP SG13G2 for a logic domain that is powered
 only while it works. It needs an external 1 uF capacitor with an ESR from 10 mohm to 0.5 ohm,
 a 1.2 V reference on VREF and an always-on 1.08 to 1.32 V logic supply on VDDL for EN and PG.
+EN must rise only once VREF is at 1.2 V.
 
 The error amplifier, buffer, bias and enable switch are drawn, and every figure here is
 simulated with those four cells extracted from their layouts and the pass device and
@@ -63,7 +64,8 @@ Ports
    * - PG
      - output
      - 0 or VDDL
-     - high while SENSE is in regulation (rises at 1.104 V, falls at 1.02 V)
+     - high while SENSE is in regulation (rises at 1.104 V, falls at 1.02 V), valid only while
+       VDD is in its range and VREF is at 1.2 V; high whenever VDDL is up and VDD is absent
 
 Operation
 ---------
@@ -76,8 +78,11 @@ vref_ss rises from SENSE towards VREF with a time constant of about 17 us (9 to 
 corners). From a cold start the input pair conducts only once vref_ss is above 0.37 to 0.65 V,
 and VOUT then catches up with it at the current limit, which ends 17 to 36 us after EN. VOUT
 settles within 2% in 38 to 108 us. PG rises once SENSE has passed 1.104 V and vref_ss has passed
-the same tap, and falls below 1.02 V. A floating EN, or a lost VDDL, reads as shutdown, and the
-regulator powers up in shutdown whatever the order of VDD and VDDL.
+the same tap, and falls below 1.02 V. A floating EN, or a lost VDDL, reads as shutdown. The
+regulator powers up in shutdown when VDD rises from 0 to its level within 20 us, as the system and
+sequence benches ramp it. It has no under-voltage lockout, so a slower ramp fails: with VDD rising
+over 1 ms or more at 125 C, VOUT follows VDD far above 1.2 V while VDD is below 2.7 V, with EN high
+or low, and stays above its range after VDD is up until the load discharges it.
 
 The follower that drives the pass gate takes 5 uA plus 2.5 times the sense current, capped near
 its value at 20 mA, and draws its full current only at full load. The regulator draws 48.8 uA
@@ -113,9 +118,11 @@ as a cold start does.
 Power-good
 ~~~~~~~~~~
 
-PG compares SENSE with two taps of an rhigh divider on VREF and is held low in shutdown. The
-comparator is a schematic in this release. The table gives the figures of its block testbench,
-which drives SENSE through 10 kohm and 1 pF and loads PG with 50 fF.
+PG compares SENSE with two taps of an rhigh divider on VREF and is held low in shutdown while VDD
+is up. Its output stage is on VDDL and reads high whenever VDD is absent, and its thresholds fall
+with VREF, so PG means regulation only with VDD in its range and VREF at 1.2 V. The comparator
+is a schematic in this release. The table gives the figures of its block testbench, which drives
+SENSE through 10 kohm and 1 pF and loads PG with 50 fF.
 
 .. list-table:: Power-good comparator (pg_block bench, make datasheet of 2026-12-25 from 23:11 UTC, schematic comparator, no mismatch)
    :header-rows: 1
@@ -761,6 +768,9 @@ held by the row model_inrush (100 mA or less), and the undershoot is printed for
 
 The model's inrush reads about 20% low because it clamps at the limit at once, while the
 transistors' limit overshoots as it engages.
+
+The model does not represent VDD below 2.7 V. It holds the regulator off there, and the circuit is
+not held off (see Operation).
 
 Wake-up sequencer
 -----------------

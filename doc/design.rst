@@ -42,8 +42,8 @@ Blocks
    * - legwake_switch
      - Level shifter from VDDL to VDD: an NMOS pull-down on EN against a 200 um long PMOS load
        gated by VDDL, a keeper on in shutdown only, a weak pull-down on EN, a 24 fF capacitor
-       that lands power-up in shutdown, two inverters to en_hv_b and en_hv, and PMOS pull-ups
-       on ea_out and gate
+       that lands a power-up within 20 us in shutdown, two inverters to en_hv_b and en_hv, and
+       PMOS pull-ups on ea_out and gate
      - 0.17 uA running at most, none in shutdown
    * - legwake_pass
      - sg13_hv PMOS, W = 4000 um, L = 0.5 um (200 fingers of 20 um), a sense finger of 2 um
@@ -561,5 +561,6 @@ the follower pulls the gate down faster than the limit can lift ea_out. The supp
 peaks at up to 366 mA for about 0.2 us (short at ff, -40 C, 3.6 V), and the benches record that
 peak and its width; the rows hold the current 10 us into a short and the largest 1 us mean.
 Several devices see more than the 3.3 V rating of HV gates at the 3.6 V rail (see the
-datasheet). The pass device and the power-good comparator are not drawn, and the routes between
-cells are estimates.
+datasheet). There is no under-voltage lockout, so VDD must rise within 20 us, and a slower ramp at
+125 C lets VOUT follow VDD far above 1.2 V while VDD is below 2.7 V. The pass device and the
+power-good comparator are not drawn, and the routes between cells are estimates.

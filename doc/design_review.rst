@@ -103,8 +103,8 @@ release and stands in ``signoff/pending``.
        leakage; a VDD ramp with VDDL absent leaves the state to chance.
      - The level shifter is a pull-down against a long PMOS load gated by VDDL, with a keeper on
        in shutdown only, and a weak pull-down on EN. Losing VDDL or EN drive falls to shutdown.
-       A small capacitor from VDD to the shifter's input node lands power-up in shutdown, which
-       the system bench showed was needed when VDD and VDDL ramp together.
+       A small capacitor from VDD to the shifter's input node lands a power-up within 20 us in
+       shutdown, which the system bench showed was needed when VDD and VDDL ramp together.
      - system bench ramps VDD and VDDL together with the sequencer in reset (rows
        function_typical and function); sequence bench ramps them together with EN low and
        removes VDDL while running (row sequence); switch_block bench ramps VDD with VDDL at 0 V
@@ -317,3 +317,9 @@ had no part in the plan then read the specification and the changed plan without
      - The wake bench adds that restart, its largest 1 us mean falls under the inrush row, and
        the first microsecond is recorded as a peak and a width above 100 mA, as for the short.
      - wake bench, row wake_inrush at every corner and both ESR values.
+   * - R40
+     - serious
+     - A VDD ramp of 1 ms or more at 125 C lifts VOUT to 2.0 V, and PG reads high without VDD
+       or before VREF.
+     - Documents state these limits. The lockout is later work.
+     - runs of our own, outside CI

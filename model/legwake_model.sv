@@ -187,8 +187,8 @@ module legwake_model #(
 
         running = (en === 1'b1) && (vdd_v >= VDD_MIN_V);
         if (en === 1'b1 && vdd_v < VDD_MIN_V && !low_supply_noted) begin
-            $warning("legwake_model: VDD of %g V is below %g V, so the regulator is held off",
-                vdd_v, VDD_MIN_V);
+            $warning("legwake_model: VDD of %g V is below %g V, which the model does not represent: %s",
+                vdd_v, VDD_MIN_V, "it holds the regulator off, and the circuit is not held off");
             low_supply_noted = 1;
         end
         if (running && !was_running)

@@ -34,14 +34,14 @@ accuracy and the ground current over load.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VDD | supply | 2.7 to 3.6 V | input rail |
+| VDD | supply | 2.7 to 3.6 V | input rail, rising from 0 within 20 us (no under-voltage lockout) |
 | VSS | ground | 0 V | |
 | VDDL | supply | 1.08 to 1.32 V | always-on logic supply of EN and PG |
 | VREF | input | 1.2 V | reference, fed through 1 kohm on the benches |
-| EN | input | 0 or VDDL | high to run; a floating EN or a lost VDDL reads as shutdown |
+| EN | input | 0 or VDDL | high to run; a floating EN or a lost VDDL reads as shutdown. EN must rise only once VREF is at 1.2 V. |
 | VOUT | output | 1.2 V | pass-device drain |
 | SENSE | input | VOUT | feedback, tied to VOUT at the capacitor |
-| PG | output | 0 or VDDL | high while SENSE is in regulation (rises at 1.104 V, falls at 1.02 V) |
+| PG | output | 0 or VDDL | high while SENSE is in regulation (rises at 1.104 V, falls at 1.02 V), valid only while VDD is in its range and VREF is at 1.2 V; high whenever VDDL is up and VDD is absent |
 
 ## Results
 
